@@ -28,6 +28,12 @@ SCALE_UM = {
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[kmunpf])?", re.IGNORECASE)
 NOTE = re.compile(r"(?:^|\s)[$;]")
 
+# Kit lines may space their '=' (W = 1.0), and those are joined. An '=' spaced on one
+# side only is left alone, because "nfet_01v8 =0.5" or "w= l=0.15" would otherwise join
+# into a parameter that hides the missing name or value.
+SPACED_EQUALS = re.compile(r"\s+=\s+")
+SPACING_HINT = " (an '=' takes spaces on both sides or on neither)"
+
 
 class NetlistError(Exception):
     def __init__(self, path, line, reason):
@@ -168,7 +174,7 @@ def _statements(path, text):
     for number, raw in enumerate(text.splitlines(), 1):
         found = NOTE.search(raw)
         body, note = (raw[:found.start()], raw[found.end():].strip()) if found else (raw, "")
-        body = re.sub(r"\s*=\s*", "=", body.strip())
+        body = body.strip()
         if not body or (body.startswith("*") and body.split()[0].upper() != "*.PININFO"):
             continue
 
@@ -180,10 +186,15 @@ def _statements(path, text):
             continue
 
         if current is not None:
-            yield tuple(current)
+            yield _joined(current)
         current = [number, body, note]
     if current is not None:
-        yield tuple(current)
+        yield _joined(current)
+
+
+def _joined(statement):
+    number, body, note = statement
+    return number, SPACED_EQUALS.sub("=", body), note
 
 
 def _open(fields, cells, path, number):
@@ -219,7 +230,11 @@ def _device(fields, note, number, widths, min_length):
     nodes, params = [], {}
     for token in fields[1:]:
         key, equals, value = token.partition("=")
-        if equals and key and value:
+        if equals and not key:
+            raise ValueError(f"parameter '{token}' of {name} has no name{SPACING_HINT}")
+        if equals and not value:
+            raise ValueError(f"parameter '{token}' of {name} has no value{SPACING_HINT}")
+        if equals and "=" not in value:
             if key.lower() in params:
                 raise ValueError(f"parameter {key} of {name} is given twice")
             params[key.lower()] = value

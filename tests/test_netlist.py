@@ -96,6 +96,14 @@ def test_mixed_format():
     assert len(cells["mix_buf"].devices) == 4
 
 
+def test_spaced_parameters():
+    cell = read_cell(CASES / "spaced_params.cdl")
+    assert [(d.name, d.w, d.l, d.m, d.line, d.params) for d in cell.devices] == [
+        ("MN0", 0.65, 0.15, 1, 4, {}),
+        ("MP0", 1.0, 0.15, 2, 5, {}),
+    ]
+
+
 def test_x_lines():
     cell = read_cell(CASES / "xlines.cdl")
     assert [(d.name, d.model, d.kind, d.drain, d.bulk, d.w) for d in cell.devices] == [
@@ -177,6 +185,12 @@ def check_error(name, line, phrase):
     ("few_fields.cdl", 4, "too few fields"),
     ("many_fields.cdl", 4, "too many fields"),
     ("not_name_value.cdl", 4, "'fast' of MN0 is not name=value"),
+    ("param_no_name.cdl", 4, "parameter '=0.5' of MN0 has no name"),
+    ("param_no_value.cdl", 4, "parameter 'w=' of MN0 has no value"),
+    ("param_no_value_last.cdl", 4, "parameter 'w=' of MN0 has no value"),
+    ("param_space_before.cdl", 5, "parameter '=1.0' of MP0 has no name"),
+    ("param_space_after.cdl", 4, "parameter 'w=' of MN0 has no value"),
+    ("param_value_equals.cdl", 4, "parameter 'w=l=0.15' of MN0 is not name=value"),
     ("not_number.cdl", 4, "w=0.65x of MN0 is not a number"),
     ("no_width.cdl", 4, "MN0 has no w="),
     ("twice_width.cdl", 4, "parameter w of MN0 is given twice"),
