@@ -3,14 +3,14 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS ?= sa_xor2_1 sa_xnor2_1
+CELLS ?= sa_xor2_1 sa_xnor2_1 sa_eq2_1 sa_cmpgt_1
 SIGNOFF ?= signoff
 JOBS ?= 2
 SOURCES := $(wildcard sameheightsynth/*.py) rules/sky130.toml template/sky130_hd.toml
 
 export PYTHONHASHSEED := 0
 
-.PHONY: all library cells extract views check test signoff pending rules template clean
+.PHONY: all library cells extract views check test signoff pending rules template clean bench-cells
 
 all: library
 
@@ -25,8 +25,15 @@ library:
 
 cells: $(CELLS:%=build/gds/%.gds)
 
-build/gds/%.gds: cells/%.cdl $(SOURCES) | $(VENV)/installed
+# every cell is rebuilt after a new strength ratio, because the sizer's widths follow it
+build/gds/%.gds: cells/%.cdl $(SOURCES) build/strength.json | $(VENV)/installed
 	$(PY) -m sameheightsynth.cli build $<
+
+.PHONY: strength
+strength: build/strength.json
+
+build/strength.json: sameheightsynth/strength.py signoff/cells.toml | $(VENV)/installed
+	$(PY) -m sameheightsynth.strength
 
 extract: cells
 	$(SIGNOFF) extract signoff/cells.toml $(CELLS)
@@ -62,3 +69,15 @@ template: $(VENV)/installed
 
 clean:
 	rm -rf build
+
+# each listed cell built alone on one core: build time and placements tried
+bench-cells: build/strength.json | $(VENV)/installed
+	$(PY) tools/bench_cells.py $(CELLS) --json build/reports/bench_cells.json
+
+# our listed cells beside the kit's xor2_1 and xnor2_1, each kit cell at its counterpart's reference load
+KIT_CELLS ?= sky130_fd_sc_hd__xor2_1 sky130_fd_sc_hd__xnor2_1
+.PHONY: versus-kit
+versus-kit: cells
+	$(SIGNOFF) extract signoff/cells.toml $(CELLS) $(KIT_CELLS)
+	$(PY) benches/versus_kit.py $(CELLS) $(KIT_CELLS) \
+		--load-of sky130_fd_sc_hd__xor2_1=sa_xor2_1 --load-of sky130_fd_sc_hd__xnor2_1=sa_xnor2_1

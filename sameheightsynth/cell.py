@@ -9,7 +9,7 @@ import klayout.db as kdb
 from . import devices, router
 from .folder import FoldLimits, fold
 from .netlist import read_cell
-from .placer import place
+from .placer import blocks, place
 from . import rules as rules_module
 from . import template as template_module
 from . import tech as tech_module
@@ -82,13 +82,20 @@ TRIES_PER_WIDTH = (16, 8)
 
 def build(cdl_path, tech=None, limit=64) -> Cell:
     tech = tech or tech_module.load()
-    rules = rules_module.load()
-    row = template_module.load()
     subckt = read_cell(cdl_path)
     missing = [port for port in POWER_PORTS if port not in subckt.ports]
     if missing:
         raise BuildError(f"{cdl_path}: {subckt.name} lacks the ports {' '.join(missing)}")
-    fingers = fold(subckt, FoldLimits.from_template(row, rules))
+    limits = FoldLimits.from_template(template_module.load(), rules_module.load())
+    fingers = fold(subckt, limits)
+    groups = blocks(fingers)
+    if len(groups) > 1:
+        from . import compose
+        return compose.build(subckt, groups, tech, limits, limit)
+    return build_flat(subckt, fingers, tech, limit)
+
+
+def build_flat(subckt, fingers, tech, limit=64, keepouts=(), access_rows=None) -> Cell:
     signal_ports = [port for port in subckt.ports if port not in POWER_PORTS]
     placements = place(fingers, subckt.ports, tech, limit=limit)
     problems = []
@@ -104,7 +111,7 @@ def build(cdl_path, tech=None, limit=64) -> Cell:
     for tried, placement in enumerate(placements, 1):
         try:
             drawing = devices.draw(subckt.name, placement, tech, subckt.ports)
-            routed = router.route(drawing, tech, signal_ports)
+            routed = router.route(drawing, tech, signal_ports, keepouts=keepouts, access_rows=access_rows)
         except (devices.DrawError, router.RouteError) as error:
             problems.append(str(error))
             continue

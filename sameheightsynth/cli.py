@@ -9,10 +9,11 @@ import time
 from pathlib import Path
 
 from . import cell as cell_module
+from . import sizer
 from .folder import FoldError
 from .layout import replace_atomically, write_gds
 from .lef import write_lef
-from .netlist import NetlistError
+from .netlist import NetlistError, read_cell
 from .placer import PlaceError
 
 
@@ -32,12 +33,20 @@ def report(cell, seconds) -> dict:
 
 def build_command(arguments) -> int:
     out = Path(arguments.out)
+    ratio = None
     failures = 0
     for path in arguments.cdl:
         started = time.monotonic()
         try:
+            subckt = read_cell(path)
+            if ratio is None:
+                ratio = sizer.load_strength(out / "strength.json")
+            sizing = sizer.size(subckt, ratio)
             cell = cell_module.build(path)
-        except (NetlistError, FoldError, PlaceError, cell_module.BuildError) as error:
+        except sizer.StrengthFileError as error:
+            print(f"sameheightsynth: {error}", file=sys.stderr)
+            return 1
+        except (NetlistError, FoldError, PlaceError, cell_module.BuildError, sizer.SizerError) as error:
             print(f"sameheightsynth: {error}", file=sys.stderr)
             failures += 1
             continue
@@ -47,8 +56,12 @@ def build_command(arguments) -> int:
         text = json.dumps(summary, indent=1) + "\n"
         replace_atomically(out / "reports" / f"{cell.name}.layout.json",
                            lambda temporary: Path(temporary).write_text(text))
+        rows = sizer.compare(cell.subckt, sizing)
+        replace_atomically(out / "reports" / f"{cell.name}.sizing.csv",
+                           lambda temporary: sizer.write_csv(rows, temporary))
         print(f"{cell.name}: {summary['sites']} sites, {len(summary['columns'])} columns, "
               f"placement {cell.tried}, {summary['rip_ups']} rip-ups, {summary['seconds']} s")
+        print(sizer.summary(sizing))
     return 1 if failures else 0
 
 
@@ -56,7 +69,7 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="sameheightsynth",
                                      description="SKY130 standard cells from hand-written CDL")
     commands = parser.add_subparsers(dest="command", required=True)
-    build = commands.add_parser("build", help="write the GDS, LEF and layout report of each cell")
+    build = commands.add_parser("build", help="write the GDS, LEF, layout report and sizing report of each cell")
     build.add_argument("cdl", nargs="+", help="cell netlists (cells/NAME.cdl)")
     build.add_argument("--out", default="build", help="build folder (default build)")
     build.set_defaults(run=build_command)

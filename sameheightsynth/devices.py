@@ -39,6 +39,7 @@ class Drawing:
     ports: list = field(default_factory=list)
     channels: list = field(default_factory=list)   # (gate net, rect) of every transistor
     gate_xs: list = field(default_factory=list)
+    frame: int = 0       # shapes[:frame] are the row frame: rails, wells, implants, markers
 
     def add(self, layer, rect, net=None):
         self.shapes.append(Shape(layer, rect, net))
@@ -202,6 +203,7 @@ def draw_row_frame(drawing, tech):
 def draw(name, placement: Placement, tech, ports) -> Drawing:
     drawing = Drawing(name, placement.width, ports=list(ports), gate_xs=list(placement.xs))
     draw_row_frame(drawing, tech)
+    drawing.frame = len(drawing.shapes)
     for row in ROWS:
         draw_row(drawing, placement, tech, row)
     draw_poly(drawing, placement, tech)

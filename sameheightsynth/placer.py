@@ -12,6 +12,7 @@ from __future__ import annotations
 from collections import Counter
 from dataclasses import dataclass
 from functools import lru_cache
+import itertools
 
 import networkx
 
@@ -63,6 +64,11 @@ class Placement:
     @property
     def sites(self) -> int:
         return self.width // self.site
+
+    @property
+    def split_gates(self) -> int:
+        """Poly pads beyond one per gate net: each extra one needs a route through the pad band."""
+        return len(self.pads) - len({group.net for group in self.pads})
 
 
 @dataclass
@@ -126,10 +132,10 @@ def gap_pitch(gap: Gap, tech, left: Slot | None = None, right: Slot | None = Non
 
 
 class Search:
-    def __init__(self, fingers, ports, tech):
+    def __init__(self, fingers, ports, tech, usage=None):
         self.tech = tech
         self.fingers = {row: [f for f in fingers if f.kind == row] for row in ROWS}
-        self.usage = net_usage(fingers, ports)
+        self.usage = usage if usage is not None else net_usage(fingers, ports)
         self.gates = sorted({f.gate for f in fingers})
 
     def options(self, row, remaining, gate):
@@ -209,6 +215,150 @@ class Search:
                     sequence.pop()
 
         walk(n_all, p_all, None, [], 0)
+        return found
+
+
+POWER_NETS = ("VGND", "VPWR")
+ORDERS_PER_STAGE = 8
+# the exact search takes about 0.1 s for 10 fingers and 4 s for 16
+BLOCK_FINGERS = 12
+# orders laid out and ranked by wiring, for each one handed on
+POOL = 16
+
+
+def stages(fingers) -> list:
+    """Channel-connected groups of fingers: joined through any diffusion net but the rails."""
+    graph = networkx.Graph()
+    for finger in fingers:
+        graph.add_node(finger.name)
+        for net in (finger.drain, finger.source):
+            if net not in POWER_NETS:
+                graph.add_edge(finger.name, ("net", net))
+    by_name = {finger.name: finger for finger in fingers}
+    groups = []
+    for component in networkx.connected_components(graph):
+        names = [node for node in component if not isinstance(node, tuple)]
+        if names:
+            groups.append([by_name[name] for name in sorted(names)])
+    groups.sort(key=lambda group: min(finger.name for finger in group))
+    return groups
+
+
+def blocks(fingers, most=BLOCK_FINGERS) -> list:
+    """Stages merged into blocks small enough for the exact search, most related first.
+
+    Two stages are related by each gate net they share and, twice as strongly, by each net
+    that one drives into the other's gates, since merging them keeps that net inside a block."""
+    groups = stages(fingers)
+
+    def nets(group):
+        return {finger.gate for finger in group}, {net for finger in group for net in (finger.drain, finger.source)}
+
+    while True:
+        best = None
+        for i, j in itertools.combinations(range(len(groups)), 2):
+            if len(groups[i]) + len(groups[j]) > most:
+                continue
+            gates_i, diffusion_i = nets(groups[i])
+            gates_j, diffusion_j = nets(groups[j])
+            score = len(gates_i & gates_j) + 2 * len((diffusion_i - set(POWER_NETS)) & gates_j) \
+                + 2 * len((diffusion_j - set(POWER_NETS)) & gates_i)
+            if score and (best is None or score > best[0]):
+                best = (score, i, j)
+        if best is None:
+            return groups
+        _, i, j = best
+        groups[i] = groups[i] + groups[j]
+        del groups[j]
+
+
+def mirrored(order) -> tuple:
+    def flip(slot):
+        return None if slot is None else Slot(slot.finger, slot.right, slot.left)
+    return tuple(Column(column.gate, flip(column.nfet), flip(column.pfet)) for column in reversed(order))
+
+
+class BlockSearch:
+    """Orders of whole stages, each stage one of a few least-pitch orders of its own.
+
+    The exact search over single columns grows with the product over gates of their finger
+    subsets (a compare slice has about 150,000 states), so the cell is first cut into
+    channel-connected stages, each placed exactly, and the stages are then ordered as blocks."""
+
+    def __init__(self, fingers, ports, tech, per_stage=ORDERS_PER_STAGE):
+        self.tech = tech
+        self.usage = net_usage(fingers, ports)
+        self.cost = Search(fingers, ports, tech, self.usage).step_cost
+        # a stage order a little longer than its least can still win at its ends, where it
+        # shares diffusion with its neighbour instead of breaking
+        slack = tech.break_pitch - tech.shared_pitch
+        self.variants = []
+        groups = blocks(fingers)
+        per_block = max(per_stage, 4 * per_stage // len(groups))
+        for group in groups:
+            search = Search(group, ports, tech, self.usage)
+            by_ends = {}
+            least = search.run(16 * per_block)
+            for order in least + search.run(16 * per_block, slack=slack):
+                for candidate in (tuple(order), mirrored(order)):
+                    ends = (candidate[0], candidate[-1])
+                    kept = by_ends.setdefault(ends, [])
+                    if candidate not in kept:
+                        kept.append(candidate)
+            orders = sorted((order for kept in by_ends.values() for order in kept[:2]), key=self.inner)
+            self.variants.append(orders[:per_block])
+
+    def inner(self, order) -> int:
+        return sum(self.cost(a, b) for a, b in zip(order, order[1:]))
+
+    def run(self, limit=64, slack=0):
+        count = len(self.variants)
+        inner = [[self.inner(order) for order in orders] for orders in self.variants]
+        junction = {}
+
+        def join(last, stage, variant):
+            if last is None:
+                return 0
+            key = (last, stage, variant)
+            if key not in junction:
+                junction[key] = self.cost(self.variants[last[0]][last[1]][-1],
+                                          self.variants[stage][variant][0])
+            return junction[key]
+
+        @lru_cache(maxsize=None)
+        def best(done, last):
+            if done == (1 << count) - 1:
+                return 0
+            result = None
+            for stage in range(count):
+                if done >> stage & 1:
+                    continue
+                for variant in range(len(self.variants[stage])):
+                    cost = join(last, stage, variant) + inner[stage][variant] + best(done | 1 << stage, (stage, variant))
+                    if result is None or cost < result:
+                        result = cost
+            return result
+
+        target = best(0, None)
+        found = []
+
+        def walk(done, last, sequence, spent):
+            if len(found) >= limit:
+                return
+            if done == (1 << count) - 1:
+                found.append([column for stage, variant in sequence for column in self.variants[stage][variant]])
+                return
+            for stage in range(count):
+                if done >> stage & 1:
+                    continue
+                for variant in range(len(self.variants[stage])):
+                    cost = spent + join(last, stage, variant) + inner[stage][variant]
+                    if cost + best(done | 1 << stage, (stage, variant)) <= target + slack:
+                        sequence.append((stage, variant))
+                        walk(done | 1 << stage, (stage, variant), sequence, cost)
+                        sequence.pop()
+
+        walk(0, None, [], 0)
         return found
 
 
@@ -320,19 +470,19 @@ def lay_out(columns, usage, tech, ports) -> Placement:
 
 
 def place(fingers, ports, tech, limit=64) -> list:
-    """Candidate placements, best first: fewest sites, then least estimated wiring."""
+    """Candidate placements, best first: fewest sites, fewest split gates, then least estimated wiring."""
     if not fingers:
         raise PlaceError("no devices to place")
-    search = Search(fingers, ports, tech)
+    search = BlockSearch(fingers, ports, tech)
     orders = search.run(limit)
     # orders a little longer than the least still fit the same whole sites, and may route better
     least = lay_out(orders[0], search.usage, tech, ports) if orders else None
     if least is not None:
-        more = search.run(4 * limit, slack=least.width - least.content + tech.site)
+        more = search.run(POOL * limit, slack=least.width - least.content + 2 * tech.site)
         known = {tuple(order) for order in orders}
         orders += [order for order in more if tuple(order) not in known]
     if not orders:
         raise PlaceError("no column order found")
     placements = [lay_out(order, search.usage, tech, ports) for order in orders]
-    placements.sort(key=lambda p: (p.width, p.content, p.wiring))
-    return placements
+    placements.sort(key=lambda p: (p.width, p.split_gates, p.wiring, p.content))
+    return placements[:4 * limit]

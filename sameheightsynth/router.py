@@ -31,6 +31,7 @@ MARGIN = 400
 CROSSING_COST = 4000
 EDGE = "__edge__"
 HISTORY_COST = 1500
+ROUNDS = 30
 
 
 class RouteError(Exception):
@@ -57,6 +58,7 @@ class NetRoute:
     keepouts: list                   # (layer, rect) that other nets keep clear of
     access: list                     # (x, y)
     nodes: set                       # grid nodes used, for the history cost
+    crossing: set = field(default_factory=set)   # nodes where it runs into other nets
 
 
 class Board:
@@ -103,14 +105,13 @@ class Board:
     def tables(self, net):
         """Summed-area tables of where a shape of the net may not reach, by layer: (fixed, routed).
 
-        The net's own routed cuts are left out here and checked one by one, since they change
-        inside its route."""
+        The net's own cuts are left out here and checked one by one, since a cut may land
+        exactly on one of its own but not near it."""
         tables = {}
         for layer in self.space:
             key = (layer, net)
             if key not in self.fixed_tables:
-                self.fixed_tables[key] = self.paint(layer, [rect for rect, owner in self.fixed[layer]
-                                                            if owner != net or layer in ("mcon", "licon1")])
+                self.fixed_tables[key] = self.paint(layer, [rect for rect, owner in self.fixed[layer] if owner != net])
             routed = []
             for owner, route in self.routes.items():
                 if owner == net:
@@ -148,9 +149,10 @@ class Target:
 
 
 class Router:
-    def __init__(self, drawing: Drawing, tech, via_cost=500, m1_factor=1.2):
+    def __init__(self, drawing: Drawing, tech, via_cost=500, m1_factor=1.2, access_rows=None):
         self.drawing = drawing
         self.tech = tech
+        self.access_rows = access_rows or {}
         self.via_cost = via_cost
         self.m1_factor = m1_factor
         self.width = drawing.width
@@ -166,6 +168,14 @@ class Router:
             while x < self.width:
                 xs.add(x)
                 x += pitch
+        # lines that just clear fixed li1 and diffusion contacts, where a wire can squeeze past
+        clear = tech.li_space + tech.li_width // 2
+        for shape in self.drawing.shapes:
+            if shape.layer == "li1" and shape.rect.x1 - shape.rect.x0 < self.width:
+                xs.update((shape.rect.x0 - clear, shape.rect.x1 + clear))
+        for terminal in self.drawing.terminals:
+            if terminal.kind == "diff":
+                xs.update((terminal.x - tech.licon // 2 - clear, terminal.x + tech.licon // 2 + clear))
         margin = tech.li_space // 2 + tech.li_width // 2
         xs = sorted(x for x in xs if margin <= x <= self.width - margin)
         low = tech.li_rail[1] + tech.li_space + tech.li_width // 2
@@ -250,9 +260,13 @@ class Router:
         y_offset, y_pitch = self.tech.met1_tracks["y"]
         return (y - y_offset) % y_pitch == 0
 
-    def access_candidates(self):
+    def access_allowed(self, net, y):
+        """A net may be told which met1 y track its access point takes; any track serves otherwise."""
+        return y == self.access_rows[net] if net in self.access_rows else self.on_track(y)
+
+    def access_candidates(self, net):
         for iy, y in enumerate(self.ys):
-            if self.on_track(y):
+            if self.access_allowed(net, y):
                 for ix in range(len(self.xs)):
                     yield (LI, ix, iy)
 
@@ -297,9 +311,11 @@ class Router:
                     trial = ["access"]
                 goal = {}
                 for index, target in enumerate(trial):
-                    for node in (self.access_candidates() if target == "access" else target.nodes):
+                    for node in (self.access_candidates(net) if target == "access" else target.nodes):
                         goal.setdefault(node, index)
-                path = self.search(board, net, tree, goal, trial, penalty, trial == ["access"], start_target, tables)
+                # an access point on a given track may be reached along that track in met1
+                li_only = trial == ["access"] and net not in self.access_rows
+                path = self.search(board, net, tree, goal, trial, penalty, li_only, start_target, tables)
                 if path is None:
                     return None, victims
                 start, end = path[0], path[-1]
@@ -315,6 +331,7 @@ class Router:
                     return None, victims
                 tree.update(state[:3] for state in path)
                 route.nodes.update(state[:3] for state in path)
+                route.crossing.update(state[:3] for state in path if self.crossed.get(state))
                 if target == "access":
                     x, y = self.xs[end[1]], self.ys[end[2]]
                     for layer, rect in self.access_shapes(x, y):
@@ -338,7 +355,7 @@ class Router:
         """Take one of the net's own vias on a met1 y track as its access point, when its room is clear."""
         for layer, rect in route.shapes:
             x, y = (rect.x0 + rect.x1) // 2, (rect.y0 + rect.y1) // 2
-            if layer != "mcon" or not self.on_track(y):
+            if layer != "mcon" or not self.access_allowed(net, y):
                 continue
             room = self.access_shapes(x, y)
             if any(any(board.conflicts(keep_layer, keep, net)) for keep_layer, keep in room):
@@ -383,11 +400,63 @@ class Router:
             state = previous
         return vias
 
+    def move_prices(self, hard, soft):
+        """Whether each wire step, via cut, via pad and node hits a fixed shape or another net's route.
+
+        Worked out for the whole grid at once with the summed-area tables, since the search
+        asks the same questions many thousands of times."""
+        xs = numpy.array(self.xs)
+        ys = numpy.array(self.ys)
+
+        def hits(table, x0, y0, x1, y1):
+            c0, c1 = (x0 + MARGIN) // PIXEL, (x1 + MARGIN) // PIXEL
+            r0, r1 = (y0 + MARGIN) // PIXEL, (y1 + MARGIN) // PIXEL
+            return table[r1, c1] - table[r0, c1] - table[r1, c0] + table[r0, c0] > 0
+
+        def both(layer, x0, y0, x1, y1):
+            return hits(hard[layer], x0, y0, x1, y1).tolist(), hits(soft[layer], x0, y0, x1, y1).tolist()
+
+        gx, gy = numpy.meshgrid(xs, ys, indexing="ij")
+        prices = {}
+        for layer in (LI, M1):
+            name = LAYER_NAMES[layer]
+            half = (self.tech.li_width if layer == LI else self.tech.m1_width) // 2
+            prices[layer, "h"] = both(name, gx[:-1] - half, gy[:-1] - half, gx[1:] + half, gy[1:] + half)
+            prices[layer, "v"] = both(name, gx[:, :-1] - half, gy[:, :-1] - half, gx[:, 1:] + half, gy[:, 1:] + half)
+            prices[layer, "node"] = both(name, gx - half, gy - half, gx + half, gy + half)
+        tech = self.tech
+        half = tech.mcon // 2
+        along = half + tech.m1_enclosure_end
+        across = half + tech.m1_enclosure
+        prices["mcon"] = both("mcon", gx - half, gy - half, gx + half, gy + half)
+        prices["pad", "v"] = both("met1", gx - across, gy - along, gx + across, gy + along)
+        prices["pad", "h"] = both("met1", gx - along, gy - across, gx + along, gy + across)
+        return prices
+
+    def distance_to(self, goal):
+        """Manhattan distance from every node to the nearest goal, a lower bound of any path's cost."""
+        xs = numpy.array(self.xs)
+        ys = numpy.array(self.ys)
+        points = numpy.array(sorted({(node[1], node[2]) for node in goal}))
+        best = numpy.full((len(xs), len(ys)), numpy.inf)
+        for start in range(0, len(points), 64):
+            chunk = points[start:start + 64]
+            dx = numpy.abs(xs[:, None] - xs[chunk[:, 0]][None, :])
+            dy = numpy.abs(ys[:, None] - ys[chunk[:, 1]][None, :])
+            best = numpy.minimum(best, (dx[:, None, :] + dy[None, :, :]).min(axis=2))
+        return best.tolist()
+
     def search(self, board, net, tree, goal, pending, penalty, li_only, start_target, tables):
         via_space = self.tech.mcon_space + self.tech.mcon
         hard = {layer: pair[0] for layer, pair in tables.items()}
         soft = {layer: pair[1] for layer, pair in tables.items()}
         own_cuts = [(layer, rect) for layer, rect in board.routes[net].shapes if layer in ("mcon", "licon1")]
+        own_cuts += [(layer, rect) for layer in ("mcon", "licon1") for rect, owner in board.fixed[layer]
+                     if owner == net]
+        prices = self.move_prices(hard, soft)
+        bound = self.distance_to(goal)
+        cut_space = board.space["mcon"]
+        half_cut = self.tech.mcon // 2
 
         def count(table, rect):
             c0, c1 = (rect.x0 + MARGIN) // PIXEL, (rect.x1 + MARGIN) // PIXEL
@@ -409,9 +478,25 @@ class Router:
                         return None
             return extra
 
+        def cut_price(ix, iy, *parts):
+            """A via's cut and, for a step down, its met1 pad and li1, from the tables above."""
+            extra = 0
+            for part in parts:
+                blocked, crossed = prices[part]
+                if blocked[ix][iy]:
+                    return None
+                if crossed[ix][iy]:
+                    extra += penalty
+            x, y = self.xs[ix], self.ys[iy]
+            cut = Rect(x - half_cut, y - half_cut, x + half_cut, y + half_cut)
+            if any(own_layer == "mcon" and own != cut and own.distance(cut) < cut_space
+                   for own_layer, own in own_cuts):
+                return None
+            return extra
+
         def least(options):
-            prices = [extra for extra in map(price, options) if extra is not None]
-            return min(prices) if prices else None
+            found = [extra for extra in map(price, options) if extra is not None]
+            return min(found) if found else None
 
         def joining_price(node):
             target = pending[goal[node]]
@@ -425,6 +510,7 @@ class Router:
         frontier = []
         best = {}
         parent = {}
+        crossed = self.crossed = {}
         for node in tree:
             extra = 0
             if start_target is not None:
@@ -434,10 +520,10 @@ class Router:
             state = (*node, None, False)
             best[state] = extra
             parent[state] = None
-            heapq.heappush(frontier, (extra, next(counter), state))
+            heapq.heappush(frontier, (extra + bound[node[1]][node[2]], next(counter), extra, state))
         while frontier:
-            cost, _, state = heapq.heappop(frontier)
-            if cost > best.get(state, float("inf")):
+            _, _, cost, state = heapq.heappop(frontier)
+            if cost > best[state]:
                 continue
             layer, ix, iy, direction, via_here = state
             if direction == "end":
@@ -452,39 +538,50 @@ class Router:
                     if cost + extra < best.get(finish, float("inf")):
                         best[finish] = cost + extra
                         parent[finish] = state
-                        heapq.heappush(frontier, (cost + extra, next(counter), finish))
+                        heapq.heappush(frontier, (cost + extra, next(counter), cost + extra, finish))
             x, y = self.xs[ix], self.ys[iy]
             moves = []
-            for jx, jy, heading in self.neighbours(ix, iy):
-                if li_only and layer == M1:
-                    break
-                b = (self.xs[jx], self.ys[jy])
-                shapes = [(LAYER_NAMES[layer], self.wire_rect(layer, (x, y), b))]
-                if layer == M1 and via_here and direction is None:
-                    shapes += self.via_shapes(x, y, heading)
-                extra = price(shapes)
-                if extra is None:
-                    continue
-                step = abs(x - b[0]) + abs(y - b[1])
+            if not (li_only and layer == M1):
+                blocked_h, crossed_h = prices[layer, "h"]
+                blocked_v, crossed_v = prices[layer, "v"]
                 factor = self.m1_factor if layer == M1 else 1.0
-                history = self.history.get((layer, jx, jy), 0) * HISTORY_COST
-                moves.append(((layer, jx, jy, heading, False), step * factor + extra + history))
+                for jx, jy, heading in self.neighbours(ix, iy):
+                    if heading == "h":
+                        low = min(ix, jx)
+                        if blocked_h[low][iy]:
+                            continue
+                        extra = penalty if crossed_h[low][iy] else 0
+                    else:
+                        low = min(iy, jy)
+                        if blocked_v[ix][low]:
+                            continue
+                        extra = penalty if crossed_v[ix][low] else 0
+                    if layer == M1 and via_here and direction is None:
+                        pad = price(self.via_shapes(x, y, heading))
+                        if pad is None:
+                            continue
+                        extra += pad
+                    step = abs(x - self.xs[jx]) + abs(y - self.ys[jy])
+                    history = self.history.get((layer, jx, jy), 0) * HISTORY_COST
+                    moves.append(((layer, jx, jy, heading, False), step * factor + extra + history, extra > 0))
             if not li_only and not any(max(abs(x - vx), abs(y - vy)) < via_space and (x, y) != (vx, vy)
                                        for vx, vy in self.path_vias(parent, state)):
                 if layer == LI:
-                    extra = price(self.via_shapes(x, y, "h")[:1])
+                    extra = cut_price(ix, iy, "mcon")
                     if extra is not None:
-                        moves.append(((M1, ix, iy, None, True), self.via_cost + extra))
+                        moves.append(((M1, ix, iy, None, True), self.via_cost + extra, extra > 0))
                 elif direction is not None and not via_here:
-                    extra = price(self.via_shapes(x, y, direction))
+                    extra = cut_price(ix, iy, "mcon", ("pad", direction), (LI, "node"))
                     if extra is not None:
-                        moves.append(((LI, ix, iy, None, False), self.via_cost + extra))
-            for next_state, step_cost in moves:
+                        moves.append(((LI, ix, iy, None, False), self.via_cost + extra, extra > 0))
+            for next_state, step_cost, crossing in moves:
                 total = cost + step_cost
                 if total < best.get(next_state, float("inf")):
                     best[next_state] = total
                     parent[next_state] = state
-                    heapq.heappush(frontier, (total, next(counter), next_state))
+                    crossed[next_state] = crossing
+                    heapq.heappush(frontier, (total + bound[next_state[1]][next_state[2]], next(counter), total,
+                                              next_state))
         return None
 
     def trace(self, parent, state):
@@ -515,9 +612,14 @@ class Router:
         return True
 
 
-def route(drawing: Drawing, tech, signal_ports, passes=60) -> Routed:
-    """Route every signal net, ripping up and rerouting until no two nets cross."""
-    router = Router(drawing, tech)
+def route(drawing: Drawing, tech, signal_ports, rounds=ROUNDS, keepouts=(), access_rows=None,
+          seeds=None) -> Routed:
+    """Route every signal net by negotiation until no two nets come too near.
+
+    Each round reroutes every net against the others' present routes. Running into another
+    net is allowed at a price that grows from round to round, and the places where nets met
+    keep a history cost, so contested room goes to the net that needs it most."""
+    router = Router(drawing, tech, access_rows=access_rows)
     terminals = {}
     for terminal in drawing.terminals:
         terminals.setdefault(terminal.net, []).append(terminal)
@@ -526,12 +628,14 @@ def route(drawing: Drawing, tech, signal_ports, passes=60) -> Routed:
             raise RouteError(f"{drawing.name}: port {port} has no terminal")
     nets = [net for net in terminals
             if len(terminals[net]) > 1 or terminals[net][0].kind != "pad" or net in signal_ports]
-    queue = sorted(nets, key=lambda net: (net not in signal_ports, -len(terminals[net]), net))
+    order = sorted(nets, key=lambda net: (net not in signal_ports, -len(terminals[net]), net))
 
     board = Board(tech, drawing.width)
     for shape in drawing.shapes:
         if shape.layer in board.space:
             board.add_fixed(shape.layer, shape.rect, shape.net)
+    for layer, rect, net in keepouts:
+        board.add_fixed(layer, rect, net)
 
     # a neighbour, even a mirrored copy of this cell, may bring its metal to half a
     # spacing of the shared edge, so ours keeps the other half
@@ -542,29 +646,44 @@ def route(drawing: Drawing, tech, signal_ports, passes=60) -> Routed:
         board.add_fixed(layer, Rect(drawing.width + reach, -far, drawing.width + far, tech.height + far), EDGE)
 
     rip_ups = 0
-    for step in range(passes):
-        if not queue:
+    seeds = {net: seed for net, seed in (seeds or {}).items() if net in terminals}
+    board.routes.update(seeds)
+    dirty = [net for net in order if net not in seeds] if seeds else list(order)
+    clashing = set(order)
+    for round_number in range(rounds):
+        penalty = CROSSING_COST * (1 + round_number)
+        clashing = set()
+        done = set(net for net in order if net not in dirty)
+        for net in order:
+            if net not in dirty:
+                continue
+            board.routes.pop(net, None)
+            route, victims = router.route_net(board, net, terminals[net], net in signal_ports, penalty)
+            if route is None:
+                raise RouteError(f"{drawing.name}: {net} cannot be routed even across other nets")
+            board.routes[net] = route
+            # a clash with a net routed later in this round shows when that net is routed
+            met = victims & done
+            if met:
+                clashing.add(net)
+                clashing.update(met)
+                for node in route.crossing:
+                    router.history[node] = router.history.get(node, 0) + 1
+            done.add(net)
+        if not clashing:
             break
-        net = queue.pop(0)
-        penalty = CROSSING_COST * (1 + step // len(nets))
-        route, victims = router.route_net(board, net, terminals[net], net in signal_ports, penalty)
-        if route is None:
-            raise RouteError(f"{drawing.name}: {net} cannot be routed even across other nets")
-        for victim in sorted(victims):
-            if victim in board.routes:
-                for node in board.routes[victim].nodes & route.nodes:
-                    router.history[node] = router.history.get(node, 0) + 1
-                for node in board.routes[victim].nodes:
-                    router.history[node] = router.history.get(node, 0) + 1
-                del board.routes[victim]
-                queue.append(victim)
-                rip_ups += 1
-        board.routes[net] = route
-    if queue:
-        raise RouteError(f"{drawing.name}: nets {' '.join(queue)} still cross after {passes} passes")
+        rip_ups += len(clashing)
+        # with seeds, only the nets that clash are routed again
+        if seeds:
+            dirty = [net for net in order if net in clashing]
+    if clashing:
+        error = RouteError(f"{drawing.name}: nets {' '.join(sorted(clashing))} still clash after {rounds} rounds")
+        error.routes = dict(board.routes)
+        raise error
 
     routed = Routed(rip_ups=rip_ups)
-    for net, route in board.routes.items():
+    for net in order:
+        route = board.routes[net]
         routed.shapes.extend(Shape(layer, rect, net) for layer, rect in route.shapes)
         routed.access.extend(Access(net, x, y) for x, y in route.access)
     return routed

@@ -10,13 +10,15 @@ import pytest
 from sameheightsynth import edges, template
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ("sa_xor2_1", "sa_xnor2_1")
+CELLS = ("sa_xor2_1", "sa_xnor2_1", "sa_eq2_1", "sa_cmpgt_1")
 KIT_GDS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 # cells whose edges the row template was measured from; others, such as dfxtp_1 with psdm from
 # 1.685 um at its left edge, differ from these at the edge and are left to sign-off's abutment DRC
 KIT_NEIGHBOURS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__xor2_1",
                   "sky130_fd_sc_hd__a21oi_1")
-KIT_SITES = {"sa_xor2_1": 7, "sa_xnor2_1": 7}
+# the kit's nearest cell, or the narrowest set of kit cells with the same function: sa_eq2_1 as
+# two xor2_1 into a nor2_1, sa_cmpgt_1 as xor2_1, nor2b_1 (EQ_out) and a31o_1 (GT_out)
+KIT_SITES = {"sa_xor2_1": 7, "sa_xnor2_1": 7, "sa_eq2_1": 7 + 7 + 3, "sa_cmpgt_1": 7 + 5 + 7}
 ROW = template.load()
 MIN_WIDTH_NM = {"nfet": 420, "pfet": 420}
 
@@ -186,20 +188,28 @@ def hand_gate_area(cdl, port):
     return total
 
 
+def signal_pins(cell, direction):
+    """Ports of the given direction (I or O) from the CDL's *.PININFO line, power left out."""
+    text = (ROOT / "cells" / f"{cell}.cdl").read_text()
+    found = re.search(r"^\*\.PININFO (.*)$", text, re.MULTILINE)
+    pins = [item.split(":") for item in found.group(1).split()]
+    return {name for name, kind in pins if kind == direction and not name.startswith("V")}
+
+
 @pytest.mark.parametrize("cell", CELLS)
 def test_antenna_gate_area_matches_the_netlist(cell):
     text = built(cell, "lef").read_text()
     cdl = (ROOT / "cells" / f"{cell}.cdl").read_text()
     found = dict(re.findall(r"PIN (\w+)\s+DIRECTION INPUT ;\s+USE SIGNAL ;\s+ANTENNAGATEAREA ([\d.]+)", text))
-    assert set(found) == {"A", "B"}
+    assert set(found) == signal_pins(cell, "I")
     for port, area in found.items():
         assert float(area) == pytest.approx(hand_gate_area(cdl, port), rel=1e-6)
 
 
 def test_hand_gate_area_of_xor2_input():
-    # MNnora 0.42, MNaoia 0.65, MPnora 0.84 and MPaoia 0.84 at L 0.15
+    # MNnora 0.42, MNaoia 0.65, MPnora 1.0 and MPaoia 1.0 at L 0.15
     cdl = (ROOT / "cells" / "sa_xor2_1.cdl").read_text()
-    assert hand_gate_area(cdl, "A") == pytest.approx(0.15 * (0.42 + 0.65 + 0.84 + 0.84))
+    assert hand_gate_area(cdl, "A") == pytest.approx(0.15 * (0.42 + 0.65 + 1.0 + 1.0))
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -207,11 +217,12 @@ def test_antenna_diff_area_matches_the_layout(cell):
     """Drain area on the output, found again from the GDS: diffusion outside poly under a contact of the pin's li1."""
     layout, top = read_gds(cell)
     text = built(cell, "lef").read_text()
-    output = re.search(r"PIN (\w+)\s+DIRECTION OUTPUT ;\s+USE SIGNAL ;\s+ANTENNADIFFAREA ([\d.]+)", text)
-    assert output, "no output pin with ANTENNADIFFAREA"
+    outputs = dict(re.findall(r"PIN (\w+)\s+DIRECTION OUTPUT ;\s+USE SIGNAL ;\s+ANTENNADIFFAREA ([\d.]+)", text))
+    assert set(outputs) == signal_pins(cell, "O")
     _, lef = lef_of(cell)
-    pin_li = merged(lef[output.group(1)]["li1"])
     islands = region(layout, top, "diff") - region(layout, top, "poly")
-    contacts = region(layout, top, "licon1") & pin_li
-    drain = islands.interacting(contacts)
-    assert drain.area() / 1e6 == pytest.approx(float(output.group(2)), rel=1e-6)
+    for name, area in outputs.items():
+        pin_li = merged(lef[name]["li1"])
+        contacts = region(layout, top, "licon1") & pin_li
+        drain = islands.interacting(contacts)
+        assert drain.area() / 1e6 == pytest.approx(float(area), rel=1e-6), name

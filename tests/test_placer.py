@@ -139,8 +139,9 @@ def test_pads_cover_their_gates(tech, limits, name):
 
 def test_placements_best_first(tech, limits):
     cell, fingers = kit_cell("sa_xor2_1", limits)
-    keys = [(p.width, p.content, p.wiring) for p in place(fingers, cell.ports, tech)]
+    keys = [(p.width, p.split_gates, p.wiring, p.content) for p in place(fingers, cell.ports, tech)]
     assert keys == sorted(keys)
+    assert len({key[:2] for key in keys}) > 1
 
 
 # Euler paths

@@ -1,0 +1,2 @@
+[spice]
+options = "abstol=1e-15"
