@@ -4,7 +4,8 @@ Design review
 This table holds the concrete cases that break the plan, with what was done about each.
 Findings 1 to 12 come from the design review of the first plan. Findings 13 to 16 turned up
 while the first two cells went through sign-off, and 17 and 18 come from a second reading of
-the plan. Each row names the test or run that covers it, or says that the part is not built
+the plan. Findings 19 to 23 come from the design review of the characteriser, block and study
+plans, and 24 onwards turned up while the sizer and the other two central cells were built. Each row names the test or run that covers it, or says that the part is not built
 yet. "make check" is the test command of the README; the sign-off runs are
 ``signoff run signoff/cells.toml`` inside it.
 
@@ -36,9 +37,11 @@ yet. "make check" is the test command of the README; the sign-off runs are
    * - 3
      - No skew limit in the sizer: series pfets near 2.2 um grow sa_xor2_1 to about 15 columns.
      - high
-     - Not built yet (the sizer comes with the next issue). The provisional widths in cells/ keep
-       every pfet of the _1 cells within one 1.0 um finger.
-     - Listed in signoff/pending (library:sizer).
+     - The sizer caps every pfet of a _1 cell at one 1.0 um finger and prints the rise over fall
+       gain that this leaves for each stage (build/reports/CELL.sizing.csv and the make cells
+       log).
+     - ``tests/test_sizer.py`` (test_pfets_of_a_1_cell_stay_within_one_finger, on a cell whose
+       balanced pfets would be about 3 um).
    * - 4
      - nfet widths from 0.655 to 0.835 um cannot be folded without a finger under 0.42 um.
      - medium
@@ -47,9 +50,12 @@ yet. "make check" is the test command of the README; the sign-off runs are
    * - 5
      - The strength-ratio check compared In/Ip with fall over rise delay, the reciprocal.
      - medium
-     - Not built yet. The check will compare with rise over fall delay of an equal-width inverter
-       at a heavy load, within 40%.
-     - Listed in signoff/pending (library:sizer).
+     - The check compares In/Ip with the rise over fall delay (output rising over output falling)
+       of an inverter with equal widths at 100 fF and a 0.1 ns input ramp, and passes when the
+       larger over the smaller is within 1.40.
+     - ``tests/test_sizer.py`` (the reciprocal fails, cases just inside and outside in both
+       orders), and the strength run of ``make strength`` (In 476.9 uA, Ip 133.7 uA, ratio 3.566,
+       delay ratio 3.444).
    * - 6
      - Elmore bench without gate capacitance: net A reads about 10 times the extraction.
      - high
@@ -131,3 +137,86 @@ yet. "make check" is the test command of the README; the sign-off runs are
      - Not built yet. The bench will take gate capacitance per um of width from ngspice on the
        kit's nfet_01v8 and pfet_01v8_hvt (charge over swing), never from the router.
      - Listed in signoff/pending (library:study:elmore).
+   * - 19
+     - ABC's mapper stops with "Cannot find inverter gate in the library" when every kit logic
+       cell but ties, buffers and one OR gate is dont_use, and none of our cells has one input.
+     - high
+     - Not built yet. Every cell of ours in the block is instantiated by name, the kit's
+       inverters and buffers stay usable and only its XOR and XNOR cells are dont_use.
+     - Listed in signoff/pending (library:block, cells:routed).
+   * - 20
+     - Left to ABC, the parity may use one XOR type only, and Yosys may merge the two equal
+       parity trees of the second block, so the routed check would miss a listed cell.
+     - high
+     - Not built yet. The trees are instantiated by name, with keep attributes.
+     - Listed in signoff/pending (library:block, cells:routed).
+   * - 21
+     - Two timing groups per XOR input give about 45 groups over the eight cells and about 2,600
+       transients a corner on a 7 by 7 grid, past the CI limit.
+     - high
+     - Not built yet. One transient per input slew drives seven loaded instances, and only groups
+       with more than one side state are screened.
+     - Listed in signoff/pending (library:characteriser).
+   * - 22
+     - The placer's exact search grows with the product over gates of their finger subsets: no
+       result for a 28-transistor compare slice in 20 minutes.
+     - medium
+     - The placer cuts a cell into channel-connected stages and merges related stages into
+       blocks of at most 12 fingers (about 0.1 s of exact search for 10 fingers, 4 s for 16).
+       Each block's orders are searched exactly and the blocks are then ordered as units.
+       The search for sa_cmpgt_1 in one piece took 2.3 s in a probe.
+     - ``make bench-cells`` (doc/ci_budget.md), ``tests/test_placer.py``.
+   * - 23
+     - The extraction holds resistors and capacitance on the uncontacted stack nodes, which the
+       router never draws, so an Elmore bench that reads every extracted net fails.
+     - medium
+     - Not built yet. The bench compares only the nets the router wired and bounds the
+       diffusion-only nets apart.
+     - Listed in signoff/pending (library:study:elmore).
+   * - 24
+     - The flat router could not route sa_eq2_1 or sa_cmpgt_1 in one piece. Their knots are local
+       (a stage output whose contacts flank another net's pad at the cell end, as X and inor in
+       sa_xor2_1), but each failed try costs the whole cell, and the same placement routes or
+       not depending on its mirror image. Three placements of each failed after 20 rounds of
+       negotiation.
+     - high
+     - A cell of more than one block is built as its blocks, each placed and routed alone with
+       its own tries, set side by side and routed again: nets inside one block start from the
+       block's route, and nets between blocks are joined from access point to access point.
+       Twelve block orders are tried, then the same with an empty site between blocks.
+     - The drc, lvs, abutment and lef checks of sign-off on sa_eq2_1 (17 sites) and sa_cmpgt_1
+       (19 sites), ``tests/test_cells.py``.
+   * - 25
+     - The second estimate of the strength ratio depends on the input ramp: the inverter's rise
+       over fall delay is 3.44 with a 0.1 ns ramp and 2.39 with a 1 ns ramp at 100 fF, and the
+       second would fail the 40% window against 3.57.
+     - low
+     - The check uses the 0.1 ns ramp, near a step, since the on-current ratio carries no input
+       slope. The ramp is stated in the deck that strength.py writes.
+     - The strength run of ``make strength``; ``tests/test_sizer.py``.
+   * - 26
+     - The sizer's first stage of the XOR and XNOR cells comes out far under the minimum (about
+       0.05 um) and is rounded up to 0.42 um, which leaves the two series pfets of the NOR2 so
+       weak that B falling to X falling in sa_xor2_1 is 1.58 times the kit's.
+     - medium
+     - The first-stage pfets of sa_xor2_1 and sa_xnor2_1 are 1.0 um, with the reason on their
+       CDL lines. Every other width is the sizer's.
+     - ``tests/test_sizer.py`` (test_cdl_widths_follow_the_sizer), the width study in
+       doc/generator.md.
+   * - 27
+     - Our extracted cells are 11 to 19% slower than the kit's at the same load, although their
+       schematics are within 3%. With the earlier widths our layouts added 21 to 27% of delay over
+       the schematic against 8 to 13% for the kit's, with up to 6.5 kOhm on VGND in sa_xor2_1,
+       because each power diffusion has one contact. The kit's cells also come out of ``signoff extract`` without
+       resistors, so the two are not extracted the same way.
+     - medium
+     - Not fixed. More contacts per diffusion would lower the resistance.
+     - Listed in signoff/pending (library:delay_vs_kit, library:kit_extraction).
+   * - 28
+     - A mutant of the CDL reader that takes a token with an empty name (``=0.5``) as a parameter
+       survived the tests, and ``nfet_01v8 =0.5`` or ``w= l=0.15`` were joined into other tokens
+       with misleading reasons.
+     - low
+     - An ``=`` is joined only when spaced on both sides, and a parameter with no name or no value
+       is refused with the file, line and token.
+     - ``tests/test_netlist.py`` (tests/cases/cdl/param_*.cdl and spaced_params.cdl).

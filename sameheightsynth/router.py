@@ -31,7 +31,9 @@ MARGIN = 400
 CROSSING_COST = 4000
 EDGE = "__edge__"
 HISTORY_COST = 1500
-ROUNDS = 30
+# every placement of the central cells that routes at all settles within a few rounds, so a
+# try that still clashes after ten is given up for the next placement
+ROUNDS = 10
 
 
 class RouteError(Exception):

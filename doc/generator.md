@@ -1,8 +1,8 @@
 # The cell generator
 
-A cell starts as a hand-written CDL subcircuit in cells/ and leaves as GDS, LEF and a short
-layout report in build/. The steps run in one direction: the reader, the folder, the placer,
-the front-end drawing, the router and the two writers. Every number comes from
+A cell starts as a hand-written CDL subcircuit in cells/ and leaves as GDS, LEF, a short
+layout report and a sizing report in build/. The steps run in one direction: the reader, the
+sizer check, the folder, the placer, the front-end drawing, the router and the two writers. Every number comes from
 rules/sky130.toml (read from the kit's KLayout deck and Magic tech file) or from
 template/sky130_hd.toml (measured from the kit's cells), in integer nanometres.
 
@@ -25,17 +25,25 @@ Neighbouring columns are as close as the rule table allows for what lies between
 | a finger on one side only | 0.49 | L + 0.265 + poly.4 |
 
 The stepped pitch is there because the taller finger must keep the 0.25 um poly.7 overhang
-along its whole width, while the step must stay 0.075 um (poly.4) from the shorter gate. The
-placer searches every column order for the least sum of pitches, then lays each order out on
-the 5 nm grid. Poly pads of different nets keep poly.2 between them by moving sideways (a pad
+along its whole width, while the step must stay 0.075 um (poly.4) from the shorter gate.
+
+The placer first cuts the cell into stages, the groups of devices joined through diffusion
+other than the rails, and merges related stages into blocks of at most 12 fingers. Two stages
+are related by each gate net they share, and twice as strongly by each net that one drives
+into the other's gates. Within a block the placer searches every column order for the least
+sum of pitches (about 0.1 s for 10 fingers, while 16 fingers take 4 s and a whole compare
+slice never finished). The blocks are then ordered as units, each as one of a few of its best
+orders. The XOR and XNOR cells are one block each. Every order is laid out on the 5 nm grid. Poly pads of different nets keep poly.2 between them by moving sideways (a pad
 may sit 0.06 um off its gate) and, where that is not enough, by pushing the next gate out. The
 first and last diffusion stay 0.135 um inside the cell edge, so a kit neighbour keeps
 difftap.3, and the width is rounded up to whole 0.46 um sites. Pads are then moved back
 towards their gates as far as their neighbours allow, to leave li1 room beside the gates.
 
 The placer hands the router the orders that fit the least number of sites first (up to 16),
-then up to 8 that are one site wider. A cell that only routes one site wider than the kit's
-cell is reported so by the tests (see below).
+then up to 8 that are one site wider. Among orders of the same width it prefers fewer split
+gates (a gate net whose columns are not neighbours needs its own route through the pad band)
+and then less estimated wiring. A cell that only routes one site wider than the kit's cell is
+reported so by the tests (see below).
 
 ## Contacts and routing
 
@@ -51,6 +59,36 @@ crosses is ripped up and routed again with the crossed places made dearer (rip-u
 up to 60 passes). Gaps narrower than the spacing inside one net's own metal are filled
 afterwards. All metal stays half a spacing inside both cell edges, so the cell can sit beside
 a mirrored copy of itself.
+
+The router negotiates: each round reroutes every net against the others' present routes,
+running into another net costs a price that grows from round to round, and the places where
+two nets met keep a history cost. It gives up after 10 rounds. The prices of every wire step and
+via on the grid are worked out at once from summed-area tables before each search, and an A*
+bound (the Manhattan distance to the nearest goal) keeps the search near its goal.
+
+## Cells of several blocks
+
+sa_eq2_1 and sa_cmpgt_1 did not route in one piece. Their knots are local, for example a stage
+output whose contacts flank another net's pad at the cell end, but every failed try cost the
+whole cell. So a cell of more than one block is built in two steps:
+
+1. Each block is built as a small cell of its own (placed, routed and checked), whose ports are
+   the cell's ports it uses and the nets it shares with other blocks. Each port gets its access
+   point, as in any cell.
+2. The blocks are set side by side under one row frame, and the cell is routed again. A net
+   inside one block starts from the block's route and is routed afresh only where it clashes.
+   A net between blocks keeps its blocks' pieces and is joined from access point to access
+   point, where each block kept room for exactly that via.
+
+The block orders (every order of the blocks, each either way round) are tried by their
+estimated wiring, twelve of them, and then the same twelve with an empty site between blocks.
+Blocks abut as cells do, since each keeps its diffusion 0.135 um and its metal half a spacing
+inside its edges.
+
+| Cell | Blocks (fingers) | Nets between blocks |
+|---|---|---|
+| sa_eq2_1 | XOR1 (10), XOR0 (10), NOR2 (4) | x1, x0 |
+| sa_cmpgt_1 | XOR (10), EQ_in inverter and NOR2 (6), AOI31 and GT inverter (10) | x, A, EQ_in |
 
 ## Pins
 
@@ -74,7 +112,89 @@ protect our gates.
 | tests/test_placer.py | six distinct contacted gates, NOR2 with three pfet fingers per input, sharing only on one net, the pitches |
 | tests/test_folder.py | 0.65, 0.655, 0.835 and 0.84 um nfets, the 0.38 um finger and its model reason |
 | tests/test_netlist.py | the CDL reader on the kit's excerpt and on every bad input |
+| tests/test_compose.py | stages and blocks of the central cells, block ports, a block set either way round, the wiring estimate |
+| tests/test_sizer.py | the 3 and 5.33 split, the stack rule on a NAND3 and a NOR2, the beta limit, the band rounding, a missing or garbled strength.json, the strength check and its reciprocal, every CDL width against the sizer's |
+| tests/test_versus_kit.py | the delay, energy and leakage bench's parsing and picks, on ngspice output excerpts, and one real leakage run |
+| tests/test_bench_cells.py | the one-core build benchmark's reading of the layout report |
 | tests/test_rules.py, tests/test_template.py | the committed tables equal a fresh read of the kit |
 
-The figures of the first two cells (width, placement tried, rip-ups, build time) are printed
-by `make cells` and written to build/reports/CELL.layout.json.
+The figures of each cell (width, placements tried, rip-ups, build time) are printed by
+`make cells` and written to build/reports/CELL.layout.json. `make bench-cells` builds each
+listed cell alone on one core and prints the same figures (doc/ci_budget.md).
+
+## Sizing
+
+The sizer (sameheightsynth/sizer.py) follows the path-sizing card of the Playbook (digital VLSI
+design exam cards, Path sizing). Each stage is a normalized inverter whose nfet width s sets an
+nfet of depth n to n s and a pfet of depth n to r n s, where the depth counts the series
+devices from the output to the rail through it and r is the strength ratio. Each output
+stage drives a reference load of four of our own inputs, and the stage gains are made equal
+with the scale set by the input limit, which for a _1 cell is one finger (0.65 um nfet). The
+beta limit holds every pfet of a _1 cell to one 1.0 um finger, and the rise over fall gain
+this leaves is printed for every stage. Widths are rounded to 0.01 um, every nfet is at least
+0.42 um, and nfets between 0.65 and 0.84 um go to the nearer of the two.
+
+The strength ratio comes from one ngspice run of nfet_01v8 and pfet_01v8_hvt at L = 0.15 um,
+W = 1 um and |Vgs| = |Vds| = 1.8 V, tt, 25 C (`make strength`, build/strength.json):
+
+| Figure | Value |
+|---|---|
+| In, nfet_01v8 | 476.9 uA |
+| Ip, pfet_01v8_hvt | 133.7 uA |
+| Ratio In/Ip | 3.566 |
+| Second estimate: rise over fall delay of an inverter with equal widths, 100 fF, 0.1 ns ramp | 3.444 (779.2 ps over 226.2 ps) |
+
+The two estimates must agree within 40%; they differ by 3.5%. With a 1 ns input ramp the
+inverter's ratio falls to 2.39, because the input slope then weighs in, so the check keeps
+the sharp ramp.
+
+The CDL files carry the final widths, and `make cells` writes each device's CDL width beside
+the sizer's in build/reports/CELL.sizing.csv. A test fails when the two differ by more than
+0.01 um without a reason on the device line. Every width is the sizer's except the
+first-stage pfets of sa_xor2_1 and sa_xnor2_1, which are 1.0 um where the sizer gives 0.42 um.
+The sizer puts the first stage far under the minimum (about 0.05 um nfets) and rounds it up,
+and two 0.42 um pfets in series then make B falling to X falling 1.58 times the kit's delay.
+
+## Widths against the kit
+
+From `make cells` on commit 79410b7. The kit's set is the narrowest set of sky130_fd_sc_hd
+cells with the same function that we found.
+
+| Cell | Sites | Kit | Kit sites |
+|---|---|---|---|
+| sa_xor2_1 | 7 | xor2_1 | 7 |
+| sa_xnor2_1 | 7 | xnor2_1 | 7 |
+| sa_eq2_1 | 17 | two xor2_1 into a nor2_1 | 17 |
+| sa_cmpgt_1 | 19 | xor2_1, nor2b_1 (EQ_out) and a31o_1 (GT_out) | 19 |
+
+## Delay against sleep leakage
+
+The goal is each cell within 10% of the kit's delay at the sizer's reference load (four of its
+own inputs) with its least-leakage state leaking less than the kit's least. The figures come
+from benches/versus_kit.py at tt, 1.80 V, 25 C, with a 0.1 ns input ramp, delay from 50% to
+50% over every sensitising arc, and leakage from an operating point of every input state with
+the [spice] options of signoff/cells.toml. Each kit cell is benched at our cell's reference
+load.
+
+On the extracted netlists (`make versus-kit` on the build of commit 79410b7):
+
+| Cell | Reference load | Worst delay | Kit | Ratio | Mean delay | Kit | Ratio | Least leakage | Kit least |
+|---|---|---|---|---|---|---|---|---|---|
+| sa_xor2_1 | 19.42 fF | 487.2 ps | 408.2 ps | 1.19 | 346.9 ps | 296.3 ps | 1.17 | 0.351 pW (A=1 B=0) | 0.549 pW (A=1 B=0) |
+| sa_xnor2_1 | 18.34 fF | 429.9 ps | 387.6 ps | 1.11 | 280.6 ps | 241.5 ps | 1.16 | 0.327 pW (A=0 B=0) | 0.340 pW (A=0 B=0) |
+
+So leakage holds and delay gives, by 11 to 19%. The schematics alone meet both goals: with the
+same widths, the schematic netlists come within 1.00 (worst) and 1.02 (mean) of the kit's own
+schematic for sa_xor2_1, and 1.00 and 1.02 for sa_xnor2_1, with least-state leakage of 0.472
+against 0.629 pW and 0.430 against 0.449 pW. That study ran benches/versus_kit.py with
+`--netlist` on spice copies of the CDL and of the kit's spice subcircuits, whose conversion
+script was not committed. The gap is the layout. Our extracted netlists carry resistors (up to
+6.5 kOhm on VGND in sa_xor2_1, where each power diffusion has one contact), while
+`signoff extract` writes the kit's cells with capacitance only, so the two sides are not
+extracted the same way (see signoff/pending).
+
+In the least state of sa_xor2_1 (A=1, B=0) the leaking devices are MNaoic (0.42 um, gate inor
+at 0, full Vds), MNaoib (0.65 um, under the on A nfet, 1.5 V) and MPnora through its
+gate-induced drain leakage. The kit leaks more there because its inor nfet is 0.65 um, which is
+why MNaoic stays at 0.42 um. In sa_xnor2_1 (A=0, B=0) the two OAI21 nfets carry most of it, as
+in the kit, and the margin comes from the 0.42 um NAND2 stack.
