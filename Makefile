@@ -76,8 +76,21 @@ bench-cells: build/strength.json | $(VENV)/installed
 
 # our listed cells beside the kit's xor2_1 and xnor2_1, each kit cell at its counterpart's reference load
 KIT_CELLS ?= sky130_fd_sc_hd__xor2_1 sky130_fd_sc_hd__xnor2_1
-.PHONY: versus-kit
+KIT_LOADS := --load-of sky130_fd_sc_hd__xor2_1=sa_xor2_1 --load-of sky130_fd_sc_hd__xnor2_1=sa_xnor2_1
+COMPARE := build/compare_c
+.PHONY: versus-kit versus-kit-c
 versus-kit: cells
 	$(SIGNOFF) extract signoff/cells.toml $(CELLS) $(KIT_CELLS)
-	$(PY) benches/versus_kit.py $(CELLS) $(KIT_CELLS) \
-		--load-of sky130_fd_sc_hd__xor2_1=sa_xor2_1 --load-of sky130_fd_sc_hd__xnor2_1=sa_xnor2_1
+	$(PY) benches/versus_kit.py $(CELLS) $(KIT_CELLS) $(KIT_LOADS)
+
+# the same with every cell extracted with capacitance only, the way signoff extract writes the
+# kit's cells, in a copy of the sign-off set-up so that build/extracted keeps its rc netlists
+versus-kit-c: cells
+	rm -rf $(COMPARE) && mkdir -p $(COMPARE)/signoff $(COMPARE)/build
+	cp -r cells $(COMPARE)/ && cp -r build/gds $(COMPARE)/build/
+	cp signoff/cells.limits.toml $(COMPARE)/signoff/
+	sed 's/^parasitics = "rc"$$/parasitics = "c"/' signoff/cells.toml > $(COMPARE)/signoff/cells.toml
+	grep -q '^parasitics = "c"$$' $(COMPARE)/signoff/cells.toml
+	cd $(COMPARE) && $(SIGNOFF) extract signoff/cells.toml $(CELLS) $(KIT_CELLS)
+	$(PY) benches/versus_kit.py $(CELLS) $(KIT_CELLS) $(KIT_LOADS) --out build/versus_kit_c \
+		$(foreach cell,$(CELLS) $(KIT_CELLS),--netlist $(cell)=$(COMPARE)/build/extracted/$(cell).spice)

@@ -193,14 +193,20 @@ def header_text(options):
             f".temp {TEMPERATURE}\n")
 
 
+def node(pin):
+    """Deck node of a signal pin, prefixed because a pin such as EQ is a keyword of ngspice's
+    control language and v(eq) does not parse."""
+    return pin if pin in SUPPLIES else f"pin_{pin.lower()}"
+
+
 def circuit_text(cell, header):
     lines = [f"* versus_kit: {cell.name} at {PROCESS}, {VDD:g} V, {TEMPERATURE} C",
              f".include {header}",
              f".include {cell.netlist}",
-             f"Xdut {' '.join(cell.ports)} {cell.name}"]
+             f"Xdut {' '.join(node(port) for port in cell.ports)} {cell.name}"]
     lines += [f"V{supply.lower()} {supply} 0 {number(level)}" for supply, level in SUPPLIES.items()]
-    lines += [f"Vin_{pin.lower()} {pin} 0 pwl(0 0 1 0)" for pin in cell.inputs]
-    lines += [f"Cload_{pin.lower()} {pin} 0 {number(FIXED_LOADS['5fF'])}" for pin in cell.outputs]
+    lines += [f"Vin_{pin.lower()} {node(pin)} 0 pwl(0 0 1 0)" for pin in cell.inputs]
+    lines += [f"Cload_{pin.lower()} {node(pin)} 0 {number(FIXED_LOADS['5fF'])}" for pin in cell.outputs]
     return "\n".join(lines) + "\n"
 
 
@@ -212,7 +218,7 @@ def dc_lines(cell, state):
     key = state_key(state)
     names = [f"dc_{key}_{output.lower()}" for output in cell.outputs]
     lines = drive(cell, state) + ["op"]
-    lines += [f"let {name} = v({output})" for name, output in zip(names, cell.outputs)]
+    lines += [f"let {name} = v({node(output)})" for name, output in zip(names, cell.outputs)]
     lines += [f"let dc_{key}_ipwr = i(vvpwr)", f"let dc_{key}_ipb = i(vvpb)",
               f"print {' '.join(names)} dc_{key}_ipwr dc_{key}_ipb"]
     lines += [f'set {name} = "$&{name}"' for name in names]
@@ -261,16 +267,16 @@ def arc_lines(cell, pin, side, index, load):
               f"  tran {number(STEP)} {number(STOP)}"]
     lines += [f"  let {prefix}_load_{output.lower()} = @cload_{output.lower()}[capacitance]" for output in cell.outputs]
     lines += [f"  print {' '.join(f'{prefix}_load_{output.lower()}' for output in cell.outputs)}",
-              f"  meas tran {prefix}_inup when v({pin})={number(VDD / 2)} rise=1",
-              f"  meas tran {prefix}_indown when v({pin})={number(VDD / 2)} fall=1"]
+              f"  meas tran {prefix}_inup when v({node(pin)})={number(VDD / 2)} rise=1",
+              f"  meas tran {prefix}_indown when v({node(pin)})={number(VDD / 2)} fall=1"]
     for output in cell.outputs:
         name = f"{prefix}_{output.lower()}"
         lines.append(f"  if {sensitised(cell, pin, side, output)}")
         for edge, start, end in (("up", EDGE_UP, EDGE_DOWN), ("down", EDGE_DOWN, STOP)):
             for percent in (20, 50, 80):
-                lines.append(f"    meas tran {name}_{edge}{percent} when v({output})={number(VDD * percent / 100)} "
+                lines.append(f"    meas tran {name}_{edge}{percent} when v({node(output)})={number(VDD * percent / 100)} "
                              f"td={number(start)} cross=1")
-            lines.append(f"    meas tran {name}_{edge}end find v({output}) at={number(end - 0.1e-9)}")
+            lines.append(f"    meas tran {name}_{edge}end find v({node(output)}) at={number(end - 0.1e-9)}")
         lines.append("  end")
     for edge, start, end in (("up", EDGE_UP, EDGE_DOWN), ("down", EDGE_DOWN, STOP)):
         for supply in ("pwr", "pb"):

@@ -20,7 +20,7 @@ from .placer import Placement
 POWER_PORTS = ("VGND", "VNB", "VPB", "VPWR")
 ORDERS_TRIED = 12
 # a join that will work settles in a few rounds, so the rest are better spent on the next order
-JOIN_ROUNDS = 8
+JOIN_ROUNDS = 4
 # an empty site between blocks, for when no order joins without one
 GAPS = (0, 460)
 

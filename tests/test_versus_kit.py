@@ -215,3 +215,9 @@ def test_netlist_reaches_only_its_own_cell(tmp_path, capsys, monkeypatch):
     assert versus_kit.main(arguments) == 1
     assert given == {"sa_xor2_1": path.resolve(), "sa_xnor2_1": None}
     assert "versus_kit: sa_xor2_1: stopped by the test" in capsys.readouterr().err
+
+
+def test_signal_pins_get_their_own_node_names():
+    # EQ is a keyword of ngspice's control language, so v(eq) would not parse
+    assert versus_kit.node("EQ") == "pin_eq"
+    assert versus_kit.node("VPWR") == "VPWR"

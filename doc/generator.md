@@ -198,3 +198,14 @@ at 0, full Vds), MNaoib (0.65 um, under the on A nfet, 1.5 V) and MPnora through
 gate-induced drain leakage. The kit leaks more there because its inor nfet is 0.65 um, which is
 why MNaoic stays at 0.42 um. In sa_xnor2_1 (A=0, B=0) the two OAI21 nfets carry most of it, as
 in the kit, and the margin comes from the 0.42 um NAND2 stack.
+
+Each kind of figure the bench reports was checked once by other means. The leakage of
+sa_xor2_1 at A=1 B=0 from a hand-written operating-point deck (benches/checks/leakage_sa_xor2_1.sp)
+gave 0.363197 pW against the bench's 0.363197 pW, and the delay of A rising (B=0) to X at
+20 fF read from a saved waveform by interpolation (benches/checks/delay_sa_xor2_1.sp) gave
+526.347 ps against the bench's 526.347 ps. Both ran on the layout of the first landing. For the
+energy, the mean per transition of sa_xor2_1 grows by 24.25 fJ from 5 fF to 20 fF in the run
+above, against 24.30 fJ for half of 15 fF times (1.8 V) squared, so the load is counted once
+and on the right edge. For the input capacitance, pin A of sa_xor2_1 carries 3.07 um of gate
+at L = 0.15 um, which at about 8 fF/um2 of thin gate oxide is 3.7 fF before overlap and
+wiring, against the bench's 4.86 fF.
