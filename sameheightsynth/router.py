@@ -32,8 +32,8 @@ CROSSING_COST = 4000
 EDGE = "__edge__"
 HISTORY_COST = 1500
 # every placement of the central cells that routes at all settles within a few rounds, so a
-# try that still clashes after ten is given up for the next placement
-ROUNDS = 10
+# try that still clashes after four is given up for the next placement
+ROUNDS = 4
 
 
 class RouteError(Exception):
@@ -393,15 +393,6 @@ class Router:
             if 0 <= jx < len(self.xs) and 0 <= jy < len(self.ys):
                 yield jx, jy, "h" if dx else "v"
 
-    def path_vias(self, parent, state):
-        vias = []
-        while state is not None:
-            previous = parent[state]
-            if previous is not None and previous[0] != state[0]:
-                vias.append((self.xs[state[1]], self.ys[state[2]]))
-            state = previous
-        return vias
-
     def move_prices(self, hard, soft):
         """Whether each wire step, via cut, via pad and node hits a fixed shape or another net's route.
 
@@ -480,6 +471,20 @@ class Router:
                         return None
             return extra
 
+        # a new mcon may land exactly on one of the net's own cuts but not near one
+        xs, ys = numpy.array(self.xs), numpy.array(self.ys)
+        near_own_cut = numpy.zeros((len(xs), len(ys)), dtype=bool)
+        for own_layer, own in own_cuts:
+            if own_layer != "mcon":
+                continue
+            dx = numpy.maximum(0, numpy.maximum(own.x0 - (xs + half_cut), (xs - half_cut) - own.x1))
+            dy = numpy.maximum(0, numpy.maximum(own.y0 - (ys + half_cut), (ys - half_cut) - own.y1))
+            near = numpy.hypot(dx[:, None], dy[None, :]) < cut_space
+            same = ((xs - half_cut == own.x0) & (xs + half_cut == own.x1))[:, None] & \
+                ((ys - half_cut == own.y0) & (ys + half_cut == own.y1))[None, :]
+            near_own_cut |= near & ~same
+        near_own_cut = near_own_cut.tolist()
+
         def cut_price(ix, iy, *parts):
             """A via's cut and, for a step down, its met1 pad and li1, from the tables above."""
             extra = 0
@@ -489,10 +494,7 @@ class Router:
                     return None
                 if crossed[ix][iy]:
                     extra += penalty
-            x, y = self.xs[ix], self.ys[iy]
-            cut = Rect(x - half_cut, y - half_cut, x + half_cut, y + half_cut)
-            if any(own_layer == "mcon" and own != cut and own.distance(cut) < cut_space
-                   for own_layer, own in own_cuts):
+            if near_own_cut[ix][iy]:
                 return None
             return extra
 
@@ -513,6 +515,7 @@ class Router:
         best = {}
         parent = {}
         crossed = self.crossed = {}
+        vias_on = {}
         for node in tree:
             extra = 0
             if start_target is not None:
@@ -522,6 +525,7 @@ class Router:
             state = (*node, None, False)
             best[state] = extra
             parent[state] = None
+            vias_on[state] = ()
             heapq.heappush(frontier, (extra + bound[node[1]][node[2]], next(counter), extra, state))
         while frontier:
             _, _, cost, state = heapq.heappop(frontier)
@@ -567,7 +571,7 @@ class Router:
                     history = self.history.get((layer, jx, jy), 0) * HISTORY_COST
                     moves.append(((layer, jx, jy, heading, False), step * factor + extra + history, extra > 0))
             if not li_only and not any(max(abs(x - vx), abs(y - vy)) < via_space and (x, y) != (vx, vy)
-                                       for vx, vy in self.path_vias(parent, state)):
+                                       for vx, vy in vias_on[state]):
                 if layer == LI:
                     extra = cut_price(ix, iy, "mcon")
                     if extra is not None:
@@ -582,6 +586,8 @@ class Router:
                     best[next_state] = total
                     parent[next_state] = state
                     crossed[next_state] = crossing
+                    # the vias along the path, kept per state rather than traced back each time
+                    vias_on[next_state] = vias_on[state] + ((x, y),) if next_state[0] != layer else vias_on[state]
                     heapq.heappush(frontier, (total + bound[next_state[1]][next_state[2]], next(counter), total,
                                               next_state))
         return None
