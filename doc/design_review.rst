@@ -204,14 +204,16 @@ yet. "make check" is the test command of the README; the sign-off runs are
      - ``tests/test_sizer.py`` (test_cdl_widths_follow_the_sizer), the width study in
        doc/generator.md.
    * - 27
-     - Our extracted cells are 11 to 19% slower than the kit's at the same load, although their
-       schematics are within 3%. With the earlier widths our layouts added 21 to 27% of delay over
-       the schematic against 8 to 13% for the kit's, with up to 6.5 kOhm on VGND in sa_xor2_1,
-       because each power diffusion has one contact. The kit's cells also come out of ``signoff extract`` without
-       resistors, so the two are not extracted the same way.
+     - The versus-kit delays were not measured the same way. ``signoff extract`` writes the kit's
+       cells with capacitance and no resistors, while ours carry "rc", so our extracted cells
+       read 11 to 19% slower than the kit's at the same load although their schematics are
+       within 3%.
      - medium
-     - Not fixed. More contacts per diffusion would lower the resistance.
-     - Listed in signoff/pending (library:delay_vs_kit, library:kit_extraction).
+     - ``make versus-kit-c`` extracts both sides with capacitance only, in a copy of the sign-off
+       set-up, and there both cells come within 1.05 of the kit's delay. The resistor-to-resistor
+       comparison stays open as a tool row.
+     - doc/generator.md (the runs on e989554 and 79410b7); signoff/pending
+       (library:kit_extraction).
    * - 28
      - A mutant of the CDL reader that takes a token with an empty name (``=0.5``) as a parameter
        survived the tests, and ``nfet_01v8 =0.5`` or ``w= l=0.15`` were joined into other tokens

@@ -176,22 +176,41 @@ from benches/versus_kit.py at tt, 1.80 V, 25 C, with a 0.1 ns input ramp, delay 
 the [spice] options of signoff/cells.toml. Each kit cell is benched at our cell's reference
 load.
 
-On the extracted netlists (`make versus-kit` on the build of commit 79410b7):
+`signoff extract` writes the kit's cells with wiring capacitance and no resistors, while our
+sign-off set-up extracts ours with "rc". Measured the same way, with both sides extracted with
+capacitance only (`make versus-kit-c` on the build of commit e989554, the same cells as
+79410b7), both goals hold:
 
 | Cell | Reference load | Worst delay | Kit | Ratio | Mean delay | Kit | Ratio | Least leakage | Kit least |
 |---|---|---|---|---|---|---|---|---|---|
-| sa_xor2_1 | 19.42 fF | 487.2 ps | 408.2 ps | 1.19 | 346.9 ps | 296.3 ps | 1.17 | 0.351 pW (A=1 B=0) | 0.549 pW (A=1 B=0) |
-| sa_xnor2_1 | 18.34 fF | 429.9 ps | 387.6 ps | 1.11 | 280.6 ps | 241.5 ps | 1.16 | 0.327 pW (A=0 B=0) | 0.340 pW (A=0 B=0) |
+| sa_xor2_1 | 19.42 fF | 423.6 ps | 408.2 ps | 1.04 | 311.5 ps | 296.3 ps | 1.05 | 0.357 pW (A=1 B=0) | 0.549 pW (A=1 B=0) |
+| sa_xnor2_1 | 18.34 fF | 387.1 ps | 387.6 ps | 1.00 | 249.9 ps | 241.5 ps | 1.03 | 0.328 pW (A=0 B=0) | 0.340 pW (A=0 B=0) |
 
-So leakage holds and delay gives, by 11 to 19%. The schematics alone meet both goals: with the
-same widths, the schematic netlists come within 1.00 (worst) and 1.02 (mean) of the kit's own
-schematic for sa_xor2_1, and 1.00 and 1.02 for sa_xnor2_1, with least-state leakage of 0.472
+With our resistors as sign-off extracts them (`make versus-kit` on the build of 79410b7), the
+same cells are slower against the same kit figures: sa_xor2_1 487.2 ps worst and 346.9 ps
+mean (1.19 and 1.17 times the kit's) and sa_xnor2_1 429.9 ps and 280.6 ps (1.11 and 1.16).
+The largest resistances are a few hundred ohms to 2.7 kOhm on VPWR, VNB and the internal
+nets, where each power diffusion has one contact, and more contacts per diffusion should
+lower them. No resistor figure of the kit's cells is at hand to set beside it (see
+signoff/pending, library:kit_extraction).
+
+The schematics alone also meet both goals, within 1.00 (worst) and 1.02 (mean) of the kit's own
+schematic for sa_xor2_1 and 1.00 and 1.02 for sa_xnor2_1, with least-state leakage of 0.472
 against 0.629 pW and 0.430 against 0.449 pW. That study ran benches/versus_kit.py with
 `--netlist` on spice copies of the CDL and of the kit's spice subcircuits, whose conversion
-script was not committed. The gap is the layout. Our extracted netlists carry resistors (up to
-6.5 kOhm on VGND in sa_xor2_1, where each power diffusion has one contact), while
-`signoff extract` writes the kit's cells with capacitance only, so the two sides are not
-extracted the same way (see signoff/pending).
+script was not committed.
+
+sa_eq2_1 and sa_cmpgt_1 have no single kit cell. Their leakage at tt in the same C-only run:
+
+| Cell | Least state | Least (pW) | All inputs 0 (pW) | Largest state | Largest (pW) |
+|---|---|---|---|---|---|
+| sa_eq2_1 | A1=1 A0=1 B1=0 B0=1 | 3.196 | 6.046 | A1=0 A0=0 B1=0 B0=1 | 8.233 |
+| sa_cmpgt_1 | EQ_in=1 GT_in=0 A=1 B=0 | 5.004 | 8.373 | EQ_in=1 GT_in=0 A=1 B=1 | 10.991 |
+
+Note that the state we took as the sleep state (the address parked at zero) is not the least
+for either cell. In the compare chain against the stored 100000, a parked address puts the top
+slice at EQ_in=1 GT_in=0 A=0 B=1 (10.600 pW) and the other five at all inputs 0 (8.373 pW). The
+leakage study of the whole library is still to come (library:study:leakage).
 
 In the least state of sa_xor2_1 (A=1, B=0) the leaking devices are MNaoic (0.42 um, gate inor
 at 0, full Vds), MNaoib (0.65 um, under the on A nfet, 1.5 V) and MPnora through its
