@@ -1,10 +1,4 @@
-"""A cell of several stage blocks: each block is built as a small cell, and the blocks are set side by side and joined on top.
-
-The flat router cannot untangle a compare slice in one piece, because its knots are local to
-a stage but a failed try costs the whole cell. Here each block is placed and routed alone, so
-its tries stay cheap, and the nets between blocks are routed last between the blocks' access
-points, which every block keeps clear for exactly such a via.
-"""
+"""Cells of several blocks: each block built alone, then the blocks set side by side and joined."""
 
 from __future__ import annotations
 
@@ -21,18 +15,13 @@ POWER_PORTS = ("VGND", "VNB", "VPB", "VPWR")
 ORDERS_TRIED = 12
 # a join that will work settles in a few rounds, so the rest are better spent on the next order
 JOIN_ROUNDS = 4
-# an empty site between blocks, for when no order joins without one
-GAPS = (0, 460)
-
-
-class ComposeError(Exception):
-    pass
+# empty sites between blocks, for when no order joins without one
+GAP_SITES = (0, 1)
 
 
 @dataclass
 class Piece:
     """One built block, ready to be set at an x offset, either way round."""
-    cell: object
     width: int
     shapes: list         # device shapes, frame left out
     wires: list          # routed shapes
@@ -102,7 +91,7 @@ def block_subckts(subckt, groups) -> list:
 
 def piece(cell) -> Piece:
     drawing = cell.drawing
-    return Piece(cell, cell.width, drawing.shapes[drawing.frame:], list(cell.routed.shapes),
+    return Piece(cell.width, drawing.shapes[drawing.frame:], list(cell.routed.shapes),
                  list(drawing.terminals), list(cell.routed.access), list(drawing.channels),
                  list(drawing.gate_xs), list(cell.placement.columns))
 
@@ -184,6 +173,8 @@ def join(subckt, pieces, order, flips, tech, between, gap=0):
 
 
 def build(subckt, groups, tech, limits, limit=64):
+    """The flat router cannot untangle a compare slice in one piece: its knots are local to a
+    stage, but every failed try costs the whole cell. Built block by block, the tries stay cheap."""
     from .cell import BuildError, Cell, build_flat, metal_faults
     from .folder import fold
 
@@ -210,7 +201,7 @@ def build(subckt, groups, tech, limits, limit=64):
     arrangements.sort()
 
     problems = []
-    for gap in GAPS:
+    for gap in (sites * tech.site for sites in GAP_SITES):
         for _, order, flips in arrangements[:ORDERS_TRIED]:
             try:
                 drawing, routed, placement = join(subckt, pieces, order, flips, tech, between, gap)

@@ -151,10 +151,9 @@ class Target:
 
 
 class Router:
-    def __init__(self, drawing: Drawing, tech, via_cost=500, m1_factor=1.2, access_rows=None):
+    def __init__(self, drawing: Drawing, tech, via_cost=500, m1_factor=1.2):
         self.drawing = drawing
         self.tech = tech
-        self.access_rows = access_rows or {}
         self.via_cost = via_cost
         self.m1_factor = m1_factor
         self.width = drawing.width
@@ -262,13 +261,9 @@ class Router:
         y_offset, y_pitch = self.tech.met1_tracks["y"]
         return (y - y_offset) % y_pitch == 0
 
-    def access_allowed(self, net, y):
-        """A net may be told which met1 y track its access point takes; any track serves otherwise."""
-        return y == self.access_rows[net] if net in self.access_rows else self.on_track(y)
-
-    def access_candidates(self, net):
+    def access_candidates(self):
         for iy, y in enumerate(self.ys):
-            if self.access_allowed(net, y):
+            if self.on_track(y):
                 for ix in range(len(self.xs)):
                     yield (LI, ix, iy)
 
@@ -313,11 +308,9 @@ class Router:
                     trial = ["access"]
                 goal = {}
                 for index, target in enumerate(trial):
-                    for node in (self.access_candidates(net) if target == "access" else target.nodes):
+                    for node in (self.access_candidates() if target == "access" else target.nodes):
                         goal.setdefault(node, index)
-                # an access point on a given track may be reached along that track in met1
-                li_only = trial == ["access"] and net not in self.access_rows
-                path = self.search(board, net, tree, goal, trial, penalty, li_only, start_target, tables)
+                path = self.search(board, net, tree, goal, trial, penalty, trial == ["access"], start_target, tables)
                 if path is None:
                     return None, victims
                 start, end = path[0], path[-1]
@@ -357,7 +350,7 @@ class Router:
         """Take one of the net's own vias on a met1 y track as its access point, when its room is clear."""
         for layer, rect in route.shapes:
             x, y = (rect.x0 + rect.x1) // 2, (rect.y0 + rect.y1) // 2
-            if layer != "mcon" or not self.access_allowed(net, y):
+            if layer != "mcon" or not self.on_track(y):
                 continue
             room = self.access_shapes(x, y)
             if any(any(board.conflicts(keep_layer, keep, net)) for keep_layer, keep in room):
@@ -620,14 +613,14 @@ class Router:
         return True
 
 
-def route(drawing: Drawing, tech, signal_ports, rounds=ROUNDS, keepouts=(), access_rows=None,
-          seeds=None) -> Routed:
+def route(drawing: Drawing, tech, signal_ports, rounds=ROUNDS, keepouts=(), seeds=None) -> Routed:
     """Route every signal net by negotiation until no two nets come too near.
 
     Each round reroutes every net against the others' present routes. Running into another
     net is allowed at a price that grows from round to round, and the places where nets met
-    keep a history cost, so contested room goes to the net that needs it most."""
-    router = Router(drawing, tech, access_rows=access_rows)
+    keep a history cost, so contested room goes to the net that needs it most. Nets given a
+    seed route keep it until they clash."""
+    router = Router(drawing, tech)
     terminals = {}
     for terminal in drawing.terminals:
         terminals.setdefault(terminal.net, []).append(terminal)
@@ -685,9 +678,7 @@ def route(drawing: Drawing, tech, signal_ports, rounds=ROUNDS, keepouts=(), acce
         if seeds:
             dirty = [net for net in order if net in clashing]
     if clashing:
-        error = RouteError(f"{drawing.name}: nets {' '.join(sorted(clashing))} still clash after {rounds} rounds")
-        error.routes = dict(board.routes)
-        raise error
+        raise RouteError(f"{drawing.name}: nets {' '.join(sorted(clashing))} still clash after {rounds} rounds")
 
     routed = Routed(rip_ups=rip_ups)
     for net in order:

@@ -80,7 +80,7 @@ def test_shared_net_is_an_output_only_where_it_is_driven(limits):
 
 def piece(width=1000):
     return compose.Piece(
-        cell=None, width=width,
+        width=width,
         shapes=[Shape("li1", Rect(100, 0, 300, 50), "a")],
         wires=[Shape("met1", Rect(600, 10, 700, 20), "b")],
         terminals=[Terminal("a", Rect(100, 0, 300, 50), "pad", 200)],
