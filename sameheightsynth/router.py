@@ -31,8 +31,8 @@ MARGIN = 400
 CROSSING_COST = 4000
 EDGE = "__edge__"
 HISTORY_COST = 1500
-# every placement of the central cells that routes at all settles within a few rounds, so a
-# try that still clashes after four is given up for the next placement
+# the central cells come out the same with 3 to 30 rounds, and a placement that still clashes
+# costs a round's time for every round it is given, so it is given up after four
 ROUNDS = 4
 
 
