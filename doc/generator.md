@@ -63,7 +63,7 @@ a mirrored copy of itself.
 The router negotiates: each round reroutes every net against the others' present routes,
 running into another net costs a price that grows from round to round, and the places where
 two nets met keep a history cost. It gives up a placement after 4 rounds and tries the next,
-since the central cells came out the same, byte for byte in the LEF, with 3, 4, 6, 10 and 30
+since the central cells came out the same, byte for byte in the LEF, with 3, 4, 10 and 30
 rounds, and a failing placement costs a round's time for every round it is given. The prices of every wire step and
 via on the grid are worked out at once from summed-area tables before each search, and an A*
 bound (the Manhattan distance to the nearest goal) keeps the search near its goal.
