@@ -3,8 +3,9 @@
 Each column carries one gate signal, with at most one nfet finger below and one
 pfet finger above it. Pairing is by gate signal: a gate with three pfet fingers
 and one nfet finger gets three columns, two with poly over the pull-up only.
-A search over the remaining fingers of both rows finds the orders of least
-computed width, sharing diffusion wherever the facing terminals are on one net.
+Within a block of related stages, a search over the remaining fingers of both
+rows finds the orders of least computed width, sharing diffusion wherever the
+facing terminals are on one net, and the blocks are then ordered as units.
 """
 
 from __future__ import annotations
