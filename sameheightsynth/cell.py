@@ -8,13 +8,12 @@ import klayout.db as kdb
 
 from . import devices, router
 from .folder import FoldLimits, fold
-from .netlist import read_cell
+from .netlist import POWER_PORTS, read_cell
 from .placer import blocks, place
 from . import rules as rules_module
 from . import template as template_module
 from . import tech as tech_module
 
-POWER_PORTS = ("VGND", "VNB", "VPB", "VPWR")
 
 
 class BuildError(Exception):

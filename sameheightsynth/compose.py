@@ -8,10 +8,9 @@ from dataclasses import dataclass
 from . import devices, router
 from .devices import Drawing, Shape, Terminal
 from .geometry import Rect
-from .netlist import Subckt
+from .netlist import POWER_PORTS, Subckt
 from .placer import Placement
 
-POWER_PORTS = ("VGND", "VNB", "VPB", "VPWR")
 ORDERS_TRIED = 12
 # a join that will work settles in a few rounds, so the rest are better spent on the next order
 JOIN_ROUNDS = 4

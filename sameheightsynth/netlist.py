@@ -8,6 +8,8 @@ from pathlib import Path
 MODEL_PREFIX = "sky130_fd_pr__"
 MODELS = {"nfet_01v8": "nfet", "pfet_01v8_hvt": "pfet"}
 DIRECTIONS = ("I", "O", "B")
+# supply and body ports of every cell, named as in the kit
+POWER_PORTS = ("VGND", "VNB", "VPB", "VPWR")
 
 # The drawing rule allows a 0.36 um nfet under the standard-cell marker, but the
 # combined models have no nfet_01v8 bin under 0.42 um at L = 0.15 um, so ngspice

@@ -228,7 +228,7 @@ POOL = 16
 
 
 def stages(fingers) -> list:
-    """Channel-connected groups of fingers: joined through any diffusion net but the rails."""
+    """Channel-connected groups of fingers (or devices): joined through any diffusion net but the rails."""
     graph = networkx.Graph()
     for finger in fingers:
         graph.add_node(finger.name)

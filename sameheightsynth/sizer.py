@@ -12,9 +12,9 @@ from pathlib import Path
 import networkx as nx
 
 from . import template
-from .netlist import MIN_WIDTH
+from .netlist import MIN_WIDTH, POWER_PORTS
+from .placer import stages as channel_groups
 
-POWER_PORTS = ("VGND", "VNB", "VPB", "VPWR")
 RAILS = {"nfet": "VGND", "pfet": "VPWR"}
 
 GRID = Decimal("0.01")
@@ -99,18 +99,12 @@ def path_delay(gains) -> float:
 
 def find_stages(subckt) -> list[Stage]:
     """Channel-connected groups of devices, each with the one net its pull-up and pull-down share."""
-    graph = nx.Graph()
-    for device in subckt.devices:
-        graph.add_node(device.name)
-        for net in (device.drain, device.source):
-            if net not in RAILS.values():
-                graph.add_edge(device.name, ("net", net))
     devices = {device.name: device for device in subckt.devices}
     order = {device.name: index for index, device in enumerate(subckt.devices)}
 
     stages = []
-    for group in nx.connected_components(graph):
-        members = sorted((node for node in group if node in devices), key=order.get)
+    for group in channel_groups(subckt.devices):
+        members = sorted((device.name for device in group), key=order.get)
         touched = {"nfet": set(), "pfet": set()}
         for name in members:
             device = devices[name]
