@@ -11,10 +11,11 @@ import shutil
 import subprocess
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
+
+from sameheightsynth import strength
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT_PREFIX = "sky130_fd_sc_hd__"
@@ -82,14 +83,11 @@ def model_library():
 
 
 def spice_options(config=ROOT / "signoff/cells.toml"):
-    config = Path(config)
-    if not config.is_file():
-        raise BenchError(f"{config} is missing")
-    with config.open("rb") as handle:
-        options = tomllib.load(handle).get("spice", {}).get("options")
-    if not isinstance(options, str) or not options.strip():
-        raise BenchError(f"{config} has no [spice] options")
-    return options.strip()
+    """The [spice] options of the sign-off configuration, read as the strength deck reads them."""
+    try:
+        return strength.spice_options(config)
+    except strength.StrengthError as error:
+        raise BenchError(str(error)) from None
 
 
 def subckt_ports(name, path):

@@ -125,7 +125,7 @@ def test_missing_netlist_fails_the_command(tmp_path, capsys):
 def test_missing_spice_options_fail(tmp_path):
     config = tmp_path / "cells.toml"
     config.write_text('[library]\ncells = ["sa_xor2_1"]\n')
-    with pytest.raises(BenchError, match=r"has no \[spice\] options"):
+    with pytest.raises(BenchError, match=r"no \[spice\] options line"):
         versus_kit.spice_options(config)
 
 
