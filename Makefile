@@ -22,6 +22,8 @@ $(VENV)/installed: pyproject.toml
 library:
 	$(MAKE) --no-print-directory -j$(JOBS) cells
 	$(MAKE) --no-print-directory extract
+	$(MAKE) --no-print-directory -j$(JOBS) lib-files
+	$(MAKE) --no-print-directory verilog-files
 
 cells: $(CELLS:%=build/gds/%.gds)
 
@@ -38,10 +40,59 @@ build/strength.json: sameheightsynth/strength.py signoff/cells.toml | $(VENV)/in
 extract: cells
 	$(SIGNOFF) extract signoff/cells.toml $(CELLS)
 
+# Liberty at each corner: one ngspice process per cell, corner and output (make -j shares the
+# cores), then one file per corner; the library name carries the corner's conditions
+CORNERS := tt ss
+LIBRARY_tt := sameheightsynth__tt_025C_1v80
+LIBRARY_ss := sameheightsynth__ss_100C_1v60
+LIBERTY := $(foreach corner,$(CORNERS),build/lib/$(LIBRARY_$(corner)).lib)
+CHAR_SOURCES := sameheightsynth/characterise.py sameheightsynth/function.py sameheightsynth/strength.py \
+	signoff/cells.toml
+outputs = $(shell sed -n 's/^\*\.PININFO//p' cells/$(1).cdl | tr ' ' '\n' | sed -n 's/:O$$//p')
+
+define characterise
+build/char/$(2)/$(1)/%.json: build/extracted/$(1).spice cells/$(1).cdl $(CHAR_SOURCES) | $(VENV)/installed
+	$(PY) -m sameheightsynth.characterise job $(1) $(2) $$*
+build/char/$(2)/$(1).json: $(foreach output,$(call outputs,$(1)),build/char/$(2)/$(1)/$(output).json)
+	$(PY) -m sameheightsynth.characterise merge $(1) $(2)
+endef
+$(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(eval $(call characterise,$(cell),$(corner)))))
+
+define liberty
+build/lib/$(LIBRARY_$(1)).lib: $(foreach cell,$(CELLS),build/char/$(1)/$(cell).json build/lef/$(cell).lef) \
+		sameheightsynth/liberty.py sameheightsynth/function.py
+	$(PY) -m sameheightsynth.liberty --corner $(1) --out $$@ $(foreach cell,$(CELLS),build/char/$(1)/$(cell).json)
+endef
+$(foreach corner,$(CORNERS),$(eval $(call liberty,$(corner))))
+
+# The two slowest cells start first at both corners, so that make -j ends with the short jobs
+# (sa_eq2_1 takes 207 s a corner and sa_cmpgt_1 two jobs of about 100 s, doc/ci_budget.md).
+LONGEST_FIRST := sa_eq2_1 sa_cmpgt_1
+CHAR_ORDER := $(filter $(LONGEST_FIRST),$(CELLS)) $(filter-out $(LONGEST_FIRST),$(CELLS))
+
+.PHONY: liberty verilog lib-files verilog-files char-files
+liberty: extract
+	$(MAKE) --no-print-directory -j$(JOBS) lib-files
+
+char-files: $(foreach cell,$(CHAR_ORDER),$(foreach corner,ss tt,build/char/$(corner)/$(cell).json))
+
+verilog: liberty
+	$(MAKE) --no-print-directory verilog-files
+
+lib-files: char-files $(LIBERTY)
+
+verilog-files: $(CELLS:%=build/verilog/%.v)
+
+# the specify delays come from the tt Liberty
+build/verilog/%.v: cells/%.cdl build/lib/$(LIBRARY_tt).lib sameheightsynth/verilog.py sameheightsynth/function.py
+	$(PY) -m sameheightsynth.verilog --liberty build/lib/$(LIBRARY_tt).lib --out-dir build/verilog $<
+
 # copy the built views over the committed ones, before a commit that changes them
 views:
-	mkdir -p lef
+	mkdir -p lef lib verilog
 	cp $(CELLS:%=build/lef/%.lef) lef/
+	cp $(LIBERTY) lib/
+	cp $(CELLS:%=build/verilog/%.v) verilog/
 
 test: $(VENV)/installed
 	$(PY) -m pytest -q

@@ -5,8 +5,9 @@ This table holds the concrete cases that break the plan, with what was done abou
 Findings 1 to 12 come from the design review of the first plan. Findings 13 to 16 turned up
 while the first two cells went through sign-off, and 17 and 18 come from a second reading of
 the plan. Findings 19 to 23 come from the design review of the characteriser, block and study
-plans, and 24 onwards turned up while the sizer and the other two central cells were built. Each row names the test or run that covers it, or says that the part is not built
-yet. "make check" is the test command of the README; the sign-off runs are
+plans, 24 to 28 turned up while the sizer and the other two central cells were built, and 29
+onwards while the characteriser was built. Each row names the test or run that covers it, or
+says that the part is not built yet. "make check" is the test command of the README; the sign-off runs are
 ``signoff run signoff/cells.toml`` inside it.
 
 .. list-table::
@@ -67,13 +68,17 @@ yet. "make check" is the test command of the README; the sign-off runs are
        leakage at tt.
      - high
      - gmin = 1e-15 and abstol = 1e-15 are set once in the [spice] options of
-       signoff/cells.toml. The two-path test waits for the leakage bench.
-     - signoff/cells.toml; the test is listed in signoff/pending (cells:spec:leakage_*).
+       signoff/cells.toml, which the characteriser, the leakage bench and signoff's own runs read.
+     - ``tests/test_leakage_bench.py`` (the least state of sa_xor2_1 at tt through the bench with
+       gmin 1e-15 and 1e-12: the second leaves the band at a ratio of 0.018); the leakage rows
+       of signoff's spec check and the leakage items of its arcs check.
    * - 8
      - A leakage bench comparing only the two maxima misses exchanged ``when`` strings.
      - medium
-     - Not built yet. The bench will compare state by state, matched on ``when``.
-     - Listed in signoff/pending (cells:spec:leakage_*).
+     - benches/leakage.py compares every state, matched by the pin values of its ``when``, prints
+       the ratio farthest from 1 and holds the worst state's name equal on both sides.
+     - ``tests/test_leakage_bench.py`` (copies of a Liberty with two ``when`` strings exchanged,
+       ratios just inside and outside 0.95 and 1.05, the worst in both orders).
    * - 9
      - The block at step 5 would instantiate cells made at step 7.
      - medium
@@ -82,8 +87,11 @@ yet. "make check" is the test command of the README; the sign-off runs are
    * - 10
      - Characterisation of every sensitising pair on the full grid runs past the 60 minute limit.
      - high
-     - Not built yet. The budget of the plan stands.
-     - Listed in signoff/pending (library:characteriser); doc/ci_budget.md.
+     - Every pair is screened at five grid points, and the full grid is swept only for the
+       slowest state of each group and edge, and for a state slower than it by more than 2% and
+       1 ps at a screened point. One process per cell, corner and output keeps its models loaded.
+     - doc/ci_budget.md (characterisation of the four central cells at both corners on two
+       cores), ``tests/test_characterise.py`` (the choice of states).
    * - 11
      - Each fault rebuilt all cells.
      - medium
@@ -154,9 +162,12 @@ yet. "make check" is the test command of the README; the sign-off runs are
      - Two timing groups per XOR input give about 45 groups over the eight cells and about 2,600
        transients a corner on a 7 by 7 grid, past the CI limit.
      - high
-     - Not built yet. One transient per input slew drives seven loaded instances, and only groups
-       with more than one side state are screened.
-     - Listed in signoff/pending (library:characteriser).
+     - Only groups with more than one side state are screened. The seven loaded instances per
+       transient of the plan were measured and dropped: in a process that keeps its models, 21
+       requests of sa_cmpgt_1 at ss took 11.4 s on seven instances and 5.5 s on one, because
+       the edges of seven loads fall at different times and every instance is solved at the
+       union of their time points.
+     - doc/ci_budget.md; the comment at ``SLOTS`` in sameheightsynth/characterise.py.
    * - 22
      - The placer's exact search grows with the product over gates of their finger subsets: no
        result for a 28-transistor compare slice in 20 minutes.
@@ -222,3 +233,30 @@ yet. "make check" is the test command of the README; the sign-off runs are
      - An ``=`` is joined only when spaced on both sides, and a parameter with no name or no value
        is refused with the file, line and token.
      - ``tests/test_netlist.py`` (tests/cases/cdl/param_*.cdl and spaced_params.cdl).
+   * - 29
+     - A transient that rises and then falls an input measures the falling edge from the charge
+       that the rise left on nodes inside series stacks. At ss that made some delays of
+       sa_xor2_1 and sa_eq2_1 3 to 4% shorter than from an operating point, which is how signoff
+       measures them.
+     - high
+     - Every edge is its own transient from its own operating point.
+     - signoff's arcs check; ``tests/test_standin_eq2.py`` (every group of sa_eq2_1 at the centre
+       of the grid, each edge from its own operating point).
+   * - 30
+     - ngspice's default charge tolerance (1e-14 C) is larger than the charge on most nodes of a
+       cell, so its error control let the step grow across fast edges: a 72 ps slew of
+       sa_cmpgt_1 at ss read 200 ps, and a 40 ps slew read 10% long with a 0.1 ns step bound.
+     - high
+     - The characteriser runs with ``trtol=1 chgtol=1e-16`` and a step of at most 0.2 ns, and
+       finds crossings on a monotone cubic through the time points. Against a run with a 1 ps
+       step, delays came within 0.3% and slews within 1.5% at a fiftieth of the time.
+     - signoff's arcs check; ``tests/test_characterise.py`` (crossings on an RC edge).
+   * - 31
+     - signoff's logic and arcs decks probe the output of sa_eq2_1 as ``v(eq)``, which ngspice's
+       control language reads as its equality operator, so no run finishes. The pin name EQ is
+       the specification's.
+     - medium
+     - The item stays open as a tool row, and our own check stands in.
+     - signoff/pending (cells:logic:sa_eq2_1/*, cells:arcs:sa_eq2_1/*);
+       ``tests/test_standin_eq2.py``.
+

@@ -1,0 +1,2 @@
+[library]
+cells = ["sa_xor2_1"]
