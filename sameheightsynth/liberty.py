@@ -388,6 +388,25 @@ PG_PINS = (
 )
 
 
+def max_capacitance(entries, loads):
+    """The load at which the slowest output transition of the pin reaches MAX_TRANSITION.
+
+    Our _1 outputs pass 1.5 ns before the last load of the grid at ss, and a limit past that
+    point would let a flow load an output into an edge that the next input may not take.
+    Between grid loads the transition is taken as linear in the load.
+    """
+    worst = [max(entry[name][row][column] for entry in entries for name in ("rise_transition", "fall_transition")
+                 for row in range(len(entry[name])))
+             for column in range(len(loads))]
+    if worst[0] > MAX_TRANSITION:
+        raise LibertyError(f"an output transition passes {MAX_TRANSITION} ns at the smallest load")
+    for column in range(1, len(loads)):
+        if worst[column] > MAX_TRANSITION:
+            share = (MAX_TRANSITION - worst[column - 1]) / (worst[column] - worst[column - 1])
+            return loads[column - 1] + share * (loads[column] - loads[column - 1])
+    return loads[-1]
+
+
 def cell_group(text, data: CellData):
     inputs = data.function.inputs
     text.line("")
@@ -426,7 +445,7 @@ def cell_group(text, data: CellData):
         text.open(f'pin ("{output}")')
         text.string("direction", "output")
         text.string("function", function.liberty(node))
-        text.attribute("max_capacitance", number(data.loads[-1]))
+        text.attribute("max_capacitance", number(max_capacitance(entries, data.loads)))
         text.attribute("max_transition", number(min(max(transitions), MAX_TRANSITION)))
         text.string("power_down_function", "(!VPWR + VGND)")
         text.string("related_power_pin", "VPWR")

@@ -5,6 +5,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy
 import pytest
 
 from sameheightsynth import liberty
@@ -351,3 +352,32 @@ def test_tools_catch_a_garbled_library(text, tmp_path):
     path.write_text(text[:len(text) // 2])
     assert opensta(path, tmp_path)[0] != 0
     assert yosys(path)[0] != 0
+
+
+# max_capacitance
+
+def transition_entry(values):
+    table = numpy.array([values, [value / 2 for value in values]])
+    return {"rise_transition": table, "fall_transition": table / 4}
+
+
+def test_max_capacitance_at_the_last_load_when_never_reached():
+    assert liberty.max_capacitance([transition_entry([0.1, 0.5, 1.4])], [1.0, 2.0, 3.0]) == 3.0
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_max_capacitance_follows_the_slowest_entry_in_either_order(order):
+    slow, fast = transition_entry([0.5, 1.0, 2.0]), transition_entry([0.1, 0.2, 0.3])
+    entries = [slow, fast] if order == 0 else [fast, slow]
+    # 1.0 ns at load 2, 2.0 ns at load 3: 1.5 ns halfway
+    assert liberty.max_capacitance(entries, [1.0, 2.0, 3.0]) == pytest.approx(2.5)
+
+
+def test_max_capacitance_just_past_the_limit_at_a_grid_load():
+    entries = [transition_entry([0.5, 1.5, 1.5001])]
+    assert liberty.max_capacitance(entries, [1.0, 2.0, 3.0]) == pytest.approx(2.0, abs=1e-3)
+
+
+def test_max_capacitance_fails_when_the_smallest_load_is_too_slow():
+    with pytest.raises(liberty.LibertyError):
+        liberty.max_capacitance([transition_entry([1.6, 2.0, 3.0])], [1.0, 2.0, 3.0])

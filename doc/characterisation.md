@@ -59,6 +59,15 @@ For leakage, every rail is moved down by vdd (VPWR and VPB at 0, VGND and VNB at
 resolves the small current through the 0.06 ohm VPWR strap of the extraction poorly when it sits
 at 1.8 V, and a plain deck read the least state of sa_xor2_1 3.4% low.
 
+## Limits
+
+Inputs carry max_transition 1.5 ns, as the kit's do. An output carries max_transition 1.5 ns,
+or its largest table transition if that is smaller, and max_capacitance at the load where its
+slowest transition reaches 1.5 ns (linear between grid loads). Our _1 outputs pass 1.5 ns
+before the largest load of the grid (0.0769 pF): at ss the limits of sa_xor2_1, sa_xnor2_1,
+sa_eq2_1 and EQ_out of sa_cmpgt_1 come to 0.040 to 0.045 pF, so a flow buffers such a net
+rather than drive it into an edge that the next input may not take.
+
 ## Checks
 
 signoff's logic, liberty and arcs checks judge the Liberty and Verilog at both corners. Its arcs

@@ -1,25 +1,46 @@
 # CI budget
 
 CI has 60 minutes on a 2-core machine. The figures below come from one run of `.ci/run` on a
-fresh clone of commit c15b5d9, restricted to two cores with `taskset -c 0,1`, with an empty
+fresh clone of commit fd95d65, restricted to two cores with `taskset -c 0,1`, with an empty
 HOME and the shared folder beside the clone, on 2026-12-21. Each output line was stamped with
 the seconds since the start, so the step times below are good to a second.
 
 | Step | Budget on 2 cores | Measured | Notes |
 |---|---|---|---|
-| Install (virtualenv and pip) | 2 min | 21 s | klayout, networkx, numpy and pytest from PyPI |
-| Strength ratio | | 11 s | one ngspice run (`make strength`), mostly the model library's load |
-| Cells (generation) | 10 s per cell | 39 s for four | built two at a time; sa_xor2_1 6.5 s, sa_xnor2_1 10.5 s, sa_eq2_1 4.9 s, sa_cmpgt_1 26.1 s |
-| Extraction | 5 s per cell | 4 s for four | `signoff extract` |
-| pytest | 3 min | 19 s | 432 tests |
-| signoff run, faults included | 15 min | 46 s | the two faults took 24 s, each rebuilding sa_xor2_1 |
-| Whole run | under 60 min | 140 s | |
+| Install (virtualenv and pip) | 2 min | 17 s | klayout, networkx, numpy and pytest from PyPI |
+| Strength ratio | | 6 s | one ngspice run (`make strength`), mostly the model library's load |
+| Cells (generation) | 10 s per cell | 33 s for four | built two at a time |
+| Extraction | 5 s per cell | 3 s for four | `signoff extract` |
+| Characterisation | 25 min for eight cells; 8 min aimed at for the four central cells | 489 s | four cells at tt and ss, ten ngspice processes two at a time, then the two Liberty files |
+| Verilog models | | 1 s | from the tt Liberty |
+| pytest | 3 min | 69 s | 791 tests, of which the leakage bench, hand checks and sa_eq2_1 stand-in run ngspice |
+| signoff run, faults included | 15 min | 100 s | arcs 44 s, logic 28 s, the three faults 55 s |
+| Whole run | under 60 min | 719 s | |
 
-An earlier run of the same kind on commit 79410b7, whose router gave up a placement only after
-30 rounds, took 6 min 37 s, with 109.6 s for sa_cmpgt_1 alone. Commits since give up after 4
-rounds (4 as well for the join of a cell's blocks) and keep the vias of a path per search
-state. They give the same cells, byte for byte in the LEF, and the whole run takes about a
-third of the time.
+Characterisation misses the 8-minute aim by 9 s and is listed in signoff/pending
+(library:char_time). The ten processes of that run took these times, each one process on one
+core with the models loaded once (the sum is 962 s, so two cores cannot finish in under 481 s):
+
+| Cell | Output | tt (s) | ss (s) | Transients at each corner |
+|---|---|---|---|---|
+| sa_xor2_1 | X | 27 | 28 | 400 |
+| sa_xnor2_1 | Y | 29 | 28 | 400 |
+| sa_eq2_1 | EQ | 204 | 203 | 928 |
+| sa_cmpgt_1 | EQ_out | 118 | 113 | 560 and 561 |
+| sa_cmpgt_1 | GT_out | 112 | 100 | 516 |
+
+A transient is one input edge of one instance from its own operating point. The last output of
+each cell also takes the input capacitance (one transient per edge, pin and side state) and
+the leakage (operating points). sa_eq2_1 and sa_cmpgt_1 start first, since make -j then ends
+with the short jobs.
+
+Earlier `make -j2 lib-files` runs of the working code on two cores, before fd95d65, give the
+effect of each choice. Seven instances per transient with a rising and a falling edge in one
+transient, and a full grid for every state within 1% of the slowest, took 776 s. One instance
+per transient took 500 s with the same rules. Each edge from its own operating point, with the
+2% and 1 ps rule for extra states, took 512 s, and starting the two slowest cells first brought
+that to the 489 s above. The CI run of commit c15b5d9, before characterisation, took 140 s in
+all.
 
 ## Build time of each cell on one core
 
@@ -42,4 +63,4 @@ five route, and no order of the candidates that we tried (split gates first, wir
 puts a routable one first for every cell. The miss is listed in signoff/pending
 (library:router_time).
 
-Characterisation and the block flow are not built yet and have no measured figure.
+The block flow is not built yet and has no measured figure.
