@@ -34,6 +34,14 @@ each cell also takes the input capacitance (one transient per edge, pin and side
 the leakage (operating points). sa_eq2_1 and sa_cmpgt_1 start first, since make -j then ends
 with the short jobs.
 
+Before the characteriser was written, one transient of the plan's kind was timed: a hand deck
+(not committed) with seven instances of the extracted sa_cmpgt_1 at ss, the slowest input slew
+(1.5 ns), the seven loads of the grid and 40 ns of simulated time. It took 93 s with a 10 ps step,
+31 s with a 50 ps step and 21 s with KLU as well, of which about 12 s were the model library's
+load. That is what led to the persistent ngspice processes, KLU in the [spice] options and the
+error-controlled steps of the characteriser. The step bound itself (0.2 ns) costs nothing: the
+GT_out job of sa_cmpgt_1 at tt took 101 s with bounds of 0.2, 0.5 and 1 ns alike.
+
 Earlier `make -j2 lib-files` runs of the working code on two cores, before fd95d65, give the
 effect of each choice. Seven instances per transient with a rising and a falling edge in one
 transient, and a full grid for every state within 1% of the slowest, took 776 s. One instance
