@@ -12,6 +12,7 @@ import numpy
 import pytest
 
 from sameheightsynth.verilog import VerilogError, read_liberty
+from spice_checks import ERROR, built, subckt_ports
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "sa_xor2_1"
@@ -39,17 +40,8 @@ LEAKAGE_TOLERANCE = 0.05
 GROUND_TOLERANCE = 0.01
 ENERGY_TOLERANCE = 0.05
 
-ERROR = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|singular matrix|no convergence|"
-                   r"could not find|unknown (?:device|subckt|model)|cannot open")
-
 
 # helpers
-
-def built(path):
-    if not Path(path).is_file():
-        pytest.fail(f"{path} is missing (`make library` builds it before the tests)", pytrace=False)
-    return Path(path)
-
 
 def within(measured, reference, tolerance):
     return abs(measured / reference - 1) <= tolerance
@@ -61,14 +53,6 @@ def fill(template, values):
             pytest.fail(f"the deck template holds {mark} {template.count(mark)} times, not once")
         template = template.replace(mark, str(value))
     return template
-
-
-def subckt_ports(netlist, name):
-    for line in netlist.read_text().splitlines():
-        words = line.split()
-        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == name:
-            return words[2:]
-    pytest.fail(f"{netlist} has no .subckt {name}")
 
 
 def spice(folder, name, deck):

@@ -12,6 +12,8 @@ from pathlib import Path
 
 import pytest
 
+from spice_checks import ERROR, built, subckt_ports
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/standin"
 CELL = "sa_eq2_1"
@@ -53,17 +55,8 @@ SETTLED_SHARE = 0.02
 TOLERANCE_SHARE = 0.05
 TOLERANCE_FLOOR_NS = 0.002
 
-ERROR = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|singular matrix|no convergence|"
-                   r"could not find|unknown (?:device|subckt|model)|cannot open|failed!")
-
 
 # files
-
-def built(path):
-    if not Path(path).is_file():
-        pytest.fail(f"{path} is missing (CI builds it before pytest)", pytrace=False)
-    return Path(path)
-
 
 def spice_options(path):
     try:
@@ -75,14 +68,6 @@ def spice_options(path):
     if not isinstance(options, str) or not options.strip():
         pytest.fail(f"{path} has no [spice] options line")
     return options.strip()
-
-
-def subckt_ports(netlist, name):
-    for line in netlist.read_text().splitlines():
-        words = line.split()
-        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == name:
-            return words[2:]
-    pytest.fail(f"{netlist} has no .subckt {name}")
 
 
 # Liberty reading
