@@ -17,11 +17,11 @@ the seconds since the start, so the step times below are good to a second.
 | signoff run, faults included | 15 min | 100 s | arcs 44 s, logic 28 s, the three faults 55 s |
 | Whole run | under 60 min | 719 s | |
 
-A second run of the same kind, on commit 4ccfa0d (the same characteriser, Liberty writer
-change aside), took 681 s in all, with 460 s of characterisation, 65 s of pytest and 94 s of
-signoff. The 8-minute aim for characterisation was missed by 9 s in the first run and met with
-20 s to spare in the second, so it stays listed in signoff/pending (library:char_time) until it
-holds with room. The ten processes of that run took these times, each one process on one
+Two more runs of the same kind ran the same characteriser. On commit 4ccfa0d the whole run took
+681 s, with 460 s of characterisation, 65 s of pytest and 94 s of signoff. On commit 6b4acab it
+took 724 s, with 495 s of characterisation, 70 s of pytest and 101 s of signoff. The 8-minute
+aim for characterisation was met in one run of three, so it stays listed in signoff/pending
+(library:char_time). The ten processes of that run took these times, each one process on one
 core with the models loaded once (the sum is 962 s, so two cores cannot finish in under 481 s):
 
 | Cell | Output | tt (s) | ss (s) | Transients at each corner |
