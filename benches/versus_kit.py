@@ -15,7 +15,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from sameheightsynth import strength
+from sameheightsynth import function, strength
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT_PREFIX = "sky130_fd_sc_hd__"
@@ -44,7 +44,6 @@ SLOW_STEP = 10e-12
 
 WORKERS = 2
 
-NAME = re.compile(r"[A-Za-z]\w*")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 VALUE_LINE = re.compile(r"^\s*((?:dc|cin|arc)_\w+)\s*=\s*(\S*)")
 ERROR_LINE = re.compile(r"(?i)\berror\b|\bfailed\b|\baborted\b|\bfatal\b|timestep too small|singular matrix|"
@@ -103,22 +102,10 @@ def subckt_ports(name, path):
 def pin_directions(name, path):
     if not path.is_file():
         raise BenchError(f"{name}: {path} is missing")
-    lines = path.read_text().splitlines()
-    for number, line in enumerate(lines):
-        words = line.split()
-        if len(words) < 2 or words[0].upper() != ".SUBCKT" or words[1] != name:
-            continue
-        following = lines[number + 1].split() if number + 1 < len(lines) else []
-        if not following or following[0].upper() != "*.PININFO":
-            raise BenchError(f"{name}: no *.PININFO line under .SUBCKT {name} in {path}")
-        directions = {}
-        for token in following[1:]:
-            pin, colon, direction = token.rpartition(":")
-            if not colon or not NAME.fullmatch(pin) or direction not in ("I", "O", "B"):
-                raise BenchError(f"{name}: unreadable PININFO entry {token!r} in {path}")
-            directions[pin] = direction
-        return directions
-    raise BenchError(f"{name}: no .SUBCKT {name} in {path}")
+    try:
+        return dict(function.pininfo(path, path.read_text().splitlines(), name))
+    except function.FunctionError as error:
+        raise BenchError(f"{name}: {error}") from None
 
 
 def read_cell(name, root=ROOT, netlist=None):

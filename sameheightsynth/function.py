@@ -203,7 +203,7 @@ def pininfo(path, lines, cell):
             directions = {}
             for token in following[1:]:
                 pin, colon, direction = token.rpartition(":")
-                if not colon or direction not in ("I", "O", "B"):
+                if not colon or not re.fullmatch(r"[A-Za-z_]\w*", pin) or direction not in ("I", "O", "B"):
                     raise FunctionError(f"{path}:{number + 2}: cannot read PININFO entry '{token}'")
                 directions[pin] = direction
             if sorted(directions) != sorted(ports):
