@@ -26,7 +26,7 @@ def report(cell, seconds) -> dict:
         "columns": [column.gate for column in placement.columns],
         "placements_tried": cell.tried,
         "rip_ups": cell.routed.rip_ups,
-        "access": [{"net": a.net, "x_um": a.x / 1000, "y_um": a.y / 1000} for a in cell.access],
+        "access": [{"net": a.net, "x_um": a.x / 1000, "y_um": a.y / 1000, "side": a.side} for a in cell.access],
         "seconds": round(seconds, 1),
     }
 

@@ -44,7 +44,8 @@ class Piece:
             [Shape(shape.layer, move(shape.rect), shape.net) for shape in self.wires],
             [Terminal(terminal.net, move(terminal.rect), terminal.kind, move_x(terminal.x))
              for terminal in self.terminals],
-            [router.Access(point.net, move_x(point.x), point.y) for point in self.access],
+            [router.Access(point.net, move_x(point.x), point.y,
+                           router.flip_side(point.side) if flipped else point.side) for point in self.access],
             [(net, move(rect)) for net, rect in self.channels],
             [move_x(x) for x in self.gate_xs],
             list(reversed(self.columns)) if flipped else list(self.columns))
@@ -108,15 +109,6 @@ def wiring(pieces, order, flips, nets) -> int:
     return sum(max(xs) - min(xs) for xs in spots.values())
 
 
-def access_room(tech, x, y):
-    """The block router's via at an access point: mcon with its met1 pad along the track."""
-    half = tech.mcon // 2
-    along = half + tech.m1_enclosure_end
-    across = half + tech.m1_enclosure
-    return [("mcon", Rect(x - half, y - half, x + half, y + half)),
-            ("met1", Rect(x - along, y - across, x + along, y + across))]
-
-
 def join(subckt, pieces, order, flips, tech, between, gap=0):
     """Set the blocks side by side under one row frame and route the cell again.
 
@@ -143,7 +135,7 @@ def join(subckt, pieces, order, flips, tech, between, gap=0):
             else:
                 seeds.setdefault(shape.net, router.NetRoute([], [], [], set())).shapes.append((shape.layer, shape.rect))
         for point in placed.access:
-            room = access_room(tech, point.x, point.y)
+            room = router.access_room(tech, point.x, point.y, point.side)
             if point.net in between:
                 joined.append(point)
                 keepouts.extend((layer, rect, point.net) for layer, rect in room)
@@ -151,7 +143,7 @@ def join(subckt, pieces, order, flips, tech, between, gap=0):
                                                                   point.x + half, point.y + half), "pad", point.x))
             else:
                 seed = seeds.setdefault(point.net, router.NetRoute([], [], [], set()))
-                seed.access.append((point.x, point.y))
+                seed.access.append((point.x, point.y, point.side))
                 seed.keepouts.extend(room)
         offset += pieces[index].width + gap
 

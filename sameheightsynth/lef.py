@@ -8,7 +8,7 @@ from .geometry import Rect
 from .layout import replace_atomically
 
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
-LEF_LAYERS = {"li1": "li1", "met1": "met1"}
+LEF_LAYERS = {"li1": "li1", "mcon": "mcon", "met1": "met1"}
 
 
 def um(value) -> str:
@@ -87,7 +87,7 @@ def lef_text(cell) -> str:
             if direction == "OUTPUT" and port in diff_area:
                 lines.append(f"    ANTENNADIFFAREA {diff_area[port]:.6f} ;")
             lines.append("    PORT")
-            for layer in ("li1", "met1"):
+            for layer in ("li1", "mcon", "met1"):
                 rects = merged(shape.rect for shape in by_net.get(port, []) if shape.layer == layer)
                 if rects:
                     lines.append(f"      LAYER {layer} ;")
@@ -95,8 +95,10 @@ def lef_text(cell) -> str:
             lines.append("    END")
         lines.append(f"  END {port}")
 
+    # The mcons go in too, as the platform's LEF of the kit's cells has them, because the block
+    # router otherwise drops its own mcons on our li1 closer than 0.19 um to ours.
     lines.append("  OBS")
-    for layer in ("li1", "met1"):
+    for layer in ("li1", "mcon", "met1"):
         rects = merged({shape.rect for net, shapes in by_net.items() for shape in shapes
                         if shape.layer == layer and (net not in cell.signal_ports)
                         and not (layer == "met1" and net in rails and shape.rect.x0 == 0
@@ -109,7 +111,8 @@ def lef_text(cell) -> str:
 
 
 def lef_file(cell) -> str:
-    header = ["VERSION 5.7 ;", '  NOWIREEXTENSIONATPIN ON ;', '  DIVIDERCHAR "/" ;', '  BUSBITCHARS "[]" ;']
+    # no NOWIREEXTENSIONATPIN, which LEF 5.6 made obsolete and OpenROAD warns about
+    header = ["VERSION 5.7 ;", '  DIVIDERCHAR "/" ;', '  BUSBITCHARS "[]" ;']
     return "\n".join(header) + "\n" + lef_text(cell) + "END LIBRARY\n"
 
 

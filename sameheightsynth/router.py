@@ -8,8 +8,8 @@ contacts, poly pads) always block. Routes of other nets only cost extra: a net
 that has to cross one rips it up, and the ripped net is routed again with the
 crossed places made dearer. A signal's diffusion contact is placed where its
 route reaches the diffusion. A port must also reach an access point: a point on
-a met1 y track inside its li1 with room for the block router's mcon and met1
-pad, which the other nets keep clear of.
+a met1 y track inside its li1 with room for the block router's mcon, its met1
+pad and a met1 wire leaving it along the track, which the other nets keep clear of.
 """
 
 from __future__ import annotations
@@ -36,6 +36,12 @@ HISTORY_COST = 1500
 ROUNDS = 4
 
 
+# OpenROAD's detailed router takes an access point on a li1 pin only where a met1 wire can leave
+# its via for three wire widths (FlexPA's end point), so that much track is kept free on one side
+ESCAPE_WIDTHS = 3
+SIDES = ("e", "w")
+
+
 class RouteError(Exception):
     pass
 
@@ -45,6 +51,31 @@ class Access:
     net: str
     x: int
     y: int
+    side: str = ""          # e or w: the way out along the track
+
+
+def flip_side(side):
+    return {"e": "w", "w": "e"}.get(side, side)
+
+
+def access_room(tech, x, y, side=""):
+    """Room the block router needs at an access point: its mcon, the met1 pad along the track and,
+    on the given side, the met1 wire that leaves it."""
+    half = tech.mcon // 2
+    along = half + tech.m1_enclosure_end
+    across = half + tech.m1_enclosure
+    room = [("mcon", Rect(x - half, y - half, x + half, y + half)),
+            ("met1", Rect(x - along, y - across, x + along, y + across))]
+    if side:
+        wire = tech.m1_width // 2
+        reach = ESCAPE_WIDTHS * tech.m1_width + wire
+        if side == "e":
+            room.append(("met1", Rect(x, y - wire, x + reach, y + wire)))
+        elif side == "w":
+            room.append(("met1", Rect(x - reach, y - wire, x, y + wire)))
+        else:
+            raise ValueError(f"unknown side {side!r}")
+    return room
 
 
 @dataclass
@@ -58,7 +89,7 @@ class Routed:
 class NetRoute:
     shapes: list                     # (layer, rect)
     keepouts: list                   # (layer, rect) that other nets keep clear of
-    access: list                     # (x, y)
+    access: list                     # (x, y, side)
     nodes: set                       # grid nodes used, for the history cost
     crossing: set = field(default_factory=set)   # nodes where it runs into other nets
 
@@ -228,14 +259,23 @@ class Router:
             return [licon, ("li1", Rect(x - half, y - reach, x + half, y + reach))]
         return [licon, ("li1", Rect(x - reach, y - half, x + reach, y + half))]
 
-    def access_shapes(self, x, y):
-        """Room the block router needs at an access point: its mcon and a met1 pad along the track."""
-        tech = self.tech
-        half = tech.mcon // 2
-        along = half + tech.m1_enclosure_end
-        across = half + tech.m1_enclosure
-        return [("mcon", Rect(x - half, y - half, x + half, y + half)),
-                ("met1", Rect(x - along, y - across, x + along, y + across))]
+    def access_shapes(self, x, y, side):
+        return access_room(self.tech, x, y, side)
+
+    def clear_side(self, board, net, x, y):
+        """The side whose access room no fixed shape blocks, with the fewest other nets in it."""
+        best = None
+        for side in SIDES:
+            room = self.access_shapes(x, y, side)
+            if any(board.conflicts(layer, rect, net)[0] for layer, rect in room):
+                continue
+            hit = set()
+            for layer, rect in room:
+                # asked as no net, so the net's own vias near the room do not hide the others
+                hit.update(owner for owner in board.conflicts(layer, rect, None)[1] if owner != net)
+            if best is None or len(hit) < len(best[1]):
+                best = (side, hit)
+        return best
 
     # targets of one net
     def targets(self, terminal):
@@ -329,12 +369,13 @@ class Router:
                 route.crossing.update(state[:3] for state in path if self.crossed.get(state))
                 if target == "access":
                     x, y = self.xs[end[1]], self.ys[end[2]]
-                    for layer, rect in self.access_shapes(x, y):
-                        # asked as no net, so the net's own vias near the room do not hide the others
-                        _, hit = board.conflicts(layer, rect, None)
-                        victims.update(owner for owner in hit if owner != net)
-                        keepouts.append((layer, rect))
-                    access.append((x, y))
+                    found = self.clear_side(board, net, x, y)
+                    if found is None:
+                        return None, victims
+                    side, hit = found
+                    victims.update(hit)
+                    keepouts.extend(self.access_shapes(x, y, side))
+                    access.append((x, y, side))
                 else:
                     if not any(draw(option) for option in self.joining_options(target, end[:3])):
                         return None, victims
@@ -352,12 +393,13 @@ class Router:
             x, y = (rect.x0 + rect.x1) // 2, (rect.y0 + rect.y1) // 2
             if layer != "mcon" or not self.on_track(y):
                 continue
-            room = self.access_shapes(x, y)
-            if any(any(board.conflicts(keep_layer, keep, net)) for keep_layer, keep in room):
-                continue
-            route.access.append((x, y))
-            route.keepouts.extend(room)
-            return True
+            for side in SIDES:
+                room = self.access_shapes(x, y, side)
+                if any(any(board.conflicts(keep_layer, keep, net)) for keep_layer, keep in room):
+                    continue
+                route.access.append((x, y, side))
+                route.keepouts.extend(room)
+                return True
         return False
 
     def fill_notches(self, board, net, route, draw):
@@ -499,8 +541,8 @@ class Router:
             target = pending[goal[node]]
             if target == "access":
                 x, y = self.xs[node[1]], self.ys[node[2]]
-                keepout = self.access_shapes(x, y)
-                return price(keepout + [("li1", self.node_rect(LI, x, y))])
+                node_li = [("li1", self.node_rect(LI, x, y))]
+                return least([self.access_shapes(x, y, side) + node_li for side in SIDES])
             return least(self.joining_options(target, node))
 
         counter = itertools.count()
@@ -684,5 +726,5 @@ def route(drawing: Drawing, tech, signal_ports, rounds=ROUNDS, keepouts=(), seed
     for net in order:
         route = board.routes[net]
         routed.shapes.extend(Shape(layer, rect, net) for layer, rect in route.shapes)
-        routed.access.extend(Access(net, x, y) for x, y in route.access)
+        routed.access.extend(Access(net, *point) for point in route.access)
     return routed

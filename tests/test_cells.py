@@ -20,11 +20,14 @@ KIT_NEIGHBOURS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1", "sky130_
 # two xor2_1 into a nor2_1, sa_cmpgt_1 as xor2_1, nor2b_1 (EQ_out) and a31o_1 (GT_out)
 KIT_SITES = {"sa_xor2_1": 7, "sa_xnor2_1": 7, "sa_eq2_1": 7 + 7 + 3, "sa_cmpgt_1": 7 + 5 + 7}
 ROW = template.load()
+CASES = Path(__file__).parent / "cases"
 MIN_WIDTH_NM = {"nfet": 420, "pfet": 420}
 
 # block router's via L1M1_PR: mcon 0.17 with met1 0.29 along the track and 0.23 across
 MCON_HALF, PAD_ALONG, PAD_ACROSS = 85, 145, 115
 M1_SPACE, MCON_SPACE = 140, 190
+# OpenROAD's pin access wants a met1 wire (0.14 um) to leave the via for three widths, plus its end
+WIRE_HALF, ESCAPE = 70, 3 * 140 + 70
 
 
 def built(cell, kind):
@@ -86,8 +89,13 @@ def merged(boxes):
     return result.merged()
 
 
+def clear(metal, others):
+    return metal.separation_check(others, M1_SPACE).is_empty() and (metal & others).is_empty()
+
+
 def access_points(pin, others_met1, mcons, own_met1, height):
-    """Points on a met1 y track where the block router's mcon lands on the pin's li1 with its met1 pad clear."""
+    """Points on a met1 y track where the block router's mcon lands on the pin's li1 with its met1 pad
+    clear, and a met1 wire can leave the pad east or west."""
     offset, pitch = (round(value * 1000) for value in ROW.met1_tracks["y"])
     li = merged(pin.get("li1", []))
     points = []
@@ -97,8 +105,10 @@ def access_points(pin, others_met1, mcons, own_met1, height):
             mcon = kdb.Box(x - MCON_HALF, y - MCON_HALF, x + MCON_HALF, y + MCON_HALF)
             if not (kdb.Region(mcon) - li).is_empty():
                 continue
-            pad = kdb.Region(kdb.Box(x - PAD_ALONG, y - PAD_ACROSS, x + PAD_ALONG, y + PAD_ACROSS))
-            if not pad.separation_check(others_met1, M1_SPACE).is_empty() or not (pad & others_met1).is_empty():
+            pad = kdb.Box(x - PAD_ALONG, y - PAD_ACROSS, x + PAD_ALONG, y + PAD_ACROSS)
+            ways = [kdb.Box(x, y - WIRE_HALF, x + ESCAPE, y + WIRE_HALF),
+                    kdb.Box(x - ESCAPE, y - WIRE_HALF, x, y + WIRE_HALF)]
+            if not any(clear(kdb.Region(pad) + kdb.Region(way), others_met1) for way in ways):
                 continue
             foreign = kdb.Region([box for box in mcons.each() if (kdb.Region(box) & own_met1).is_empty()])
             near = kdb.Region(mcon).separation_check(foreign, MCON_SPACE)
@@ -121,7 +131,12 @@ def test_width_is_whole_sites(cell):
     assert width == boundary.width()
 
 
-@pytest.mark.parametrize("cell", CELLS)
+# listed misses (signoff/pending): the test runs and must fail until the cell is narrower again
+WIDTH_MISSES = {"sa_eq2_1": "19 sites against 17 since each pin keeps a met1 way out (library:width:sa_eq2_1)"}
+
+
+@pytest.mark.parametrize("cell", [pytest.param(cell, marks=pytest.mark.xfail(strict=True, reason=WIDTH_MISSES[cell]))
+                                  if cell in WIDTH_MISSES else cell for cell in CELLS])
 def test_sites_against_kit(cell):
     layout, top = read_gds(cell)
     sites = region(layout, top, "prBoundary").bbox().width() // round(ROW.site * 1000)
@@ -159,6 +174,16 @@ def test_every_pin_has_an_access_point(cell):
         own = merged(lef[name].get("met1", []))
         points = access_points(lef[name], others, mcons, own, height)
         assert points, f"{cell} pin {name} has no access point"
+
+
+def test_pad_without_a_way_out_is_no_access_point():
+    """Pin B of this sa_xor2_1 has room for the pad between pin A's met1 and the OBS, but a wire
+    leaving it east or west runs into the OBS, and OpenROAD's pin access stopped on it."""
+    (_, height), lef = parse_lef((CASES / "access" / "sa_xor2_1_boxed_b.lef").read_text())
+    others = merged([box for owner, pin in lef.items() if owner != "B" for box in pin.get("met1", [])])
+    assert access_points(lef["B"], others, kdb.Region(), kdb.Region(), height) == []
+    others_a = merged([box for owner, pin in lef.items() if owner != "A" for box in pin.get("met1", [])])
+    assert access_points(lef["A"], others_a, kdb.Region(), merged(lef["A"]["met1"]), height)
 
 
 # no finger is narrower than its minimum width

@@ -96,11 +96,20 @@ inside its edges.
 
 Pins are the li1 of their net, and the LEF lists the net's met1 in the pin as well. Each pin
 has at least one access point: a point on a met1 y track (y = 0.17 + 0.34 k) inside its li1
-where the block router's via (mcon with a 0.29 by 0.23 um met1 pad) fits, clear of our other
-nets' met1 and mcons. Only the y tracks matter here because cells are placed on 0.46 um sites
-and the met1 x tracks are 0.34 um apart, so the x tracks fall at a different place in each
-placement. An own via on a y track serves when its room is clear; otherwise the router extends
-the pin's li1 to a free point and keeps that room free of other nets.
+where the block router's via (mcon with a 0.29 by 0.23 um met1 pad) fits, and from which a met1
+wire can leave along the track, east or west, for 0.49 um (three 0.14 um wire widths and the
+wire's end), all clear of our other nets' met1 and mcons. Only the y tracks matter here because
+cells are placed on 0.46 um sites and the met1 x tracks are 0.34 um apart, so the x tracks fall
+at a different place in each placement. An own via on a y track serves when its room is clear;
+otherwise the router extends the pin's li1 to a free point and keeps that room free of other
+nets.
+
+The way out is what OpenROAD's detailed router asks of an access point on a lower-layer pin: it
+tries the via and then a wire of three widths in each direction, and takes the point only if one
+of them is clean. Before we kept it, pin B of sa_xor2_1 had a pad boxed in between pin A's met1
+above and the cell's own met1 below, and the block flow stopped in pin access (doc/block.md).
+Keeping the way out made sa_eq2_1 two sites wider (19 sites); the other three cells kept their
+widths.
 
 The LEF gives ANTENNAGATEAREA on each input (the drawn channel area of its gates) and
 ANTENNADIFFAREA on each output (the drawn source and drain area on it), so the block router can
