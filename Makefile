@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 CELLS ?= sa_xor2_1 sa_xnor2_1 sa_eq2_1 sa_cmpgt_1
 SIGNOFF ?= signoff
 JOBS ?= 2
-SOURCES := $(wildcard sameheightsynth/*.py) rules/sky130.toml template/sky130_hd.toml
+SOURCES := $(filter-out sameheightsynth/block.py sameheightsynth/pin_access.py,$(wildcard sameheightsynth/*.py)) rules/sky130.toml template/sky130_hd.toml
 
 export PYTHONHASHSEED := 0
 
@@ -87,6 +87,60 @@ verilog-files: $(CELLS:%=build/verilog/%.v)
 build/verilog/%.v: cells/%.cdl build/lib/$(LIBRARY_tt).lib sameheightsynth/verilog.py sameheightsynth/function.py
 	$(PY) -m sameheightsynth.verilog --liberty build/lib/$(LIBRARY_tt).lib --out-dir build/verilog $<
 
+# The routed block: rangecmp6 on the central cells, synthesised by Yosys and placed and routed by
+# ORFS on sky130hd, with every run folder and log under build/block (doc/block.md). Synthesis is
+# checked before the rest of the flow runs. ABC hangs where TERM is unset and TMPDIR is long.
+FLOW_HOME ?= /opt/orfs/flow
+BLOCK := build/block
+BLOCK_CELLS := sa_xor2_1 sa_xnor2_1 sa_eq2_1 sa_cmpgt_1
+ORFS = env TMPDIR=/tmp TERM=xterm $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	DESIGN_CONFIG=$(CURDIR)/block/config.mk FLOW_HOME=$(FLOW_HOME) WORK_HOME=$(CURDIR)/$(BLOCK) \
+	RESULTS_DIR=$(CURDIR)/$(BLOCK) LOG_DIR=$(CURDIR)/$(BLOCK)/logs \
+	REPORTS_DIR=$(CURDIR)/$(BLOCK)/reports OBJECTS_DIR=$(CURDIR)/$(BLOCK)/objects NUM_CORES=$(JOBS)
+BLOCK_INPUTS := block/rangecmp6.v block/config.mk block/constraint.sdc sameheightsynth/block.py \
+	$(BLOCK_CELLS:%=build/lef/%.lef) $(BLOCK_CELLS:%=build/gds/%.gds) build/lib/$(LIBRARY_tt).lib
+
+.PHONY: block block-sim block-sim-rtl block-sim-routed
+block: $(BLOCK)/6_final.gds
+
+$(BLOCK)/6_final.gds: $(BLOCK_INPUTS) | $(VENV)/installed
+	rm -rf $(BLOCK) && mkdir -p $(BLOCK)
+	$(ORFS) synth
+	$(PY) -m sameheightsynth.block synth $(BLOCK)/1_2_yosys.v $(BLOCK_CELLS)
+	$(ORFS) finish
+	$(PY) -m sameheightsynth.block router $(BLOCK) $(BLOCK_CELLS) --out $(BLOCK)/router_report.json
+
+# The Icarus check of the block over all 64 addresses, on the RTL with our committed Verilog
+# models, and on the routed netlist with ours and the kit's (ties, buffers, taps and fill). The
+# kit's models are functional with unit delays; the bench waits 20 ns an address.
+PDK_ROOT ?= /opt/pdk
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+BLOCK_SIM := build/block_sim
+OUR_VERILOG := $(BLOCK_CELLS:%=verilog/%.v)
+block-sim: block-sim-rtl block-sim-routed
+
+block-sim-rtl:
+	mkdir -p $(BLOCK_SIM)
+	iverilog -g2012 -o $(BLOCK_SIM)/rtl.vvp -s rangecmp6_tb block/rangecmp6_tb.v block/rangecmp6.v $(OUR_VERILOG)
+	vvp -n $(BLOCK_SIM)/rtl.vvp > $(BLOCK_SIM)/rtl.txt; status=$$?; cat $(BLOCK_SIM)/rtl.txt; \
+	test $$status -eq 0 && grep -q '^PASS rangecmp6: all 5 outputs match the model at all 64 addresses$$' $(BLOCK_SIM)/rtl.txt
+
+block-sim-routed:
+	mkdir -p $(BLOCK_SIM)
+	test -s $(BLOCK)/6_final.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1 -o $(BLOCK_SIM)/routed.vvp -s rangecmp6_tb \
+		block/rangecmp6_tb.v $(BLOCK)/6_final.v $(OUR_VERILOG) $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+	vvp -n $(BLOCK_SIM)/routed.vvp > $(BLOCK_SIM)/routed.txt; status=$$?; cat $(BLOCK_SIM)/routed.txt; \
+	test $$status -eq 0 && grep -q '^PASS rangecmp6: all 5 outputs match the model at all 64 addresses$$' $(BLOCK_SIM)/routed.txt
+
+# OpenROAD's pin access of every listed cell in each orientation, at the first PIN_ACCESS_PHASES of
+# the 17 phases of the met1 x tracks against the sites (all 17 take about 15 minutes on one core)
+PIN_ACCESS_PHASES ?= 1
+.PHONY: pin-access
+pin-access: cells
+	$(PY) -m sameheightsynth.pin_access --lef-dir build/lef --cdl-dir cells --flow-home $(FLOW_HOME) \
+		--phases $(PIN_ACCESS_PHASES) --out build/reports/pin_access.json $(CELLS)
+
 # copy the built views over the committed ones, before a commit that changes them
 views:
 	mkdir -p lef lib verilog
@@ -104,10 +158,13 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# tests and sign-off both run; the target fails when either failed
+# tests, the block's testbench and sign-off all run; the target fails when any failed
 check: library
 	@status=0; \
+	$(MAKE) --no-print-directory block || status=1; \
+	$(MAKE) --no-print-directory pin-access || status=1; \
 	$(PY) -m pytest -q || status=1; \
+	$(MAKE) --no-print-directory block-sim || status=1; \
 	$(SIGNOFF) run signoff/cells.toml || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status

@@ -82,8 +82,11 @@ says that the part is not built yet. "make check" is the test command of the REA
    * - 9
      - The block at step 5 would instantiate cells made at step 7.
      - medium
-     - Not built yet. The first block uses the central cells only.
-     - Listed in signoff/pending (cells:routed, library:block).
+     - The first block, rangecmp6, uses the central cells only: six sa_cmpgt_1, one sa_eq2_1
+       and a parity tree of three sa_xor2_1 and two sa_xnor2_1, each instantiated by name.
+       The second parity tree comes with the other four cells (doc/block.md).
+     - signoff's routed check on ``make block`` (build/block/6_final.odb and 6_final.gds), and
+       ``make block-sim`` over all 64 addresses on the RTL and on the routed netlist.
    * - 10
      - Characterisation of every sensitising pair on the full grid runs past the 60 minute limit.
      - high
@@ -259,4 +262,22 @@ says that the part is not built yet. "make check" is the test command of the REA
      - The item stays open as a tool row, and our own check stands in.
      - signoff/pending (cells:logic:sa_eq2_1/*, cells:arcs:sa_eq2_1/*);
        ``tests/test_standin_eq2.py``.
-
+   * - 32
+     - OpenROAD's detailed router takes an access point on a li1 pin only if a met1 wire can
+       leave its via for three wire widths (0.42 um) east, west, north or south. Pin B of
+       sa_xor2_1 had room for the via's pad between pin A's met1 and the cell's own met1, but no
+       way out, so the block flow stopped in pin access (DRT-0073) at every placement.
+     - high
+     - The cell router keeps a way out, 0.49 um of met1 track east or west of the pad, free of
+       other nets at each access point. sa_eq2_1 became two sites wider (19 sites).
+     - ``make pin-access`` (OpenROAD's pin access on each cell in four orientations, and with
+       ``PIN_ACCESS_PHASES=17`` at every met1 track phase), ``tests/test_pin_access.py``,
+       ``tests/test_cells.py`` (the way out, and the old sa_xor2_1 LEF as a case).
+   * - 33
+     - Our LEF had no mcon shapes, so the detailed router dropped its own mcons on our li1 pins
+       within 0.19 um of the cell's mcons (ct.2 and Magic's mcon.2 in the routed block, four
+       places in sa_eq2_1 and one in sa_xor2_1), including next to a pin's own mcon.
+     - high
+     - The LEF lists every mcon, under its pin where the net is a port and under OBS otherwise,
+       as the platform's LEF of the kit's cells does.
+     - signoff's routed check (DRC of the block).
