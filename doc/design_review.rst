@@ -275,8 +275,8 @@ says that the part is not built yet. "make check" is the test command of the REA
        ``tests/test_cells.py`` (the way out, and the old sa_xor2_1 LEF as a case).
    * - 33
      - Our LEF had no mcon shapes, so the detailed router dropped its own mcons on our li1 pins
-       within 0.19 um of the cell's mcons (ct.2 and Magic's mcon.2 in the routed block, four
-       places in sa_eq2_1 and one in sa_xor2_1), including next to a pin's own mcon.
+       within 0.19 um of the cell's mcons (5 ct.2 and 10 of Magic's mcon.2 in the routed block,
+       in sa_eq2_1 and sa_xor2_1 instances), including next to a pin's own mcon.
      - high
      - The LEF lists every mcon, under its pin where the net is a port and under OBS otherwise,
        as the platform's LEF of the kit's cells does.

@@ -40,12 +40,14 @@ stops when the core is too narrow for them. A core sized for 30% utilisation (26
 so the die is set to 50.14 um by 48.96 um, with a core of 97 sites by 16 rows (1942 um2).
 
 The block is combinational, so the SDC has a virtual clock of 3.5 ns with a fifth of the period
-as input and output delay, a kit buf_2 driving each input and about 9 fF on each output. At
-2.5 ns the chain missed by 0.41 ns.
+as input and output delay, a kit buf_2 driving each input and about 9 fF on each output. An
+earlier run at 2.5 ns missed by 0.41 ns.
 
 ## Results
 
-Figures from the run of `make block` on the tree of commit BLOCKRUN, on 2026-12-21.
+The figures below come from the CI run of commit 5a7f8c7 (`.ci/run` on a fresh clone, on two
+cores, 2026-12-21). A local run of `make block` on the same tree gave the same figures, and the
+hand check below was made on that run's build/block.
 
 | Cell | Count | Area (um2) |
 |---|---|---|
@@ -99,14 +101,14 @@ each master and orientation and hands them to the rest, whatever their track pha
 the first phase (`PIN_ACCESS_PHASES=1`, 4 placements a cell, about a minute). With all 17
 phases (68 placements a cell), on the LEF files of commit bc34a67 and on one core, every pin of
 the four cells was reached, in 15 min 36 s, and each cell had the same number of access points
-at every phase. The old sa_xor2_1 LEF of commit 61c9d6b gave pin B unreachable at all 68.
+at every phase.
 
-The second run routed, but its GDS failed DRC on mcon spacing (ct.2) in five places, four in
-sa_eq2_1 and one in sa_xor2_1. Our LEF had no mcon shapes, so the router dropped its own mcons
-on our li1 within 0.19 um of the cells' mcons. The LEF now lists them (design review row 33).
+The second run routed, but its GDS failed DRC on mcon spacing: 5 ct.2 violations in KLayout's
+deck and 10 mcon.2 in Magic's, and the places signoff listed lay in sa_eq2_1 and sa_xor2_1
+instances. Our LEF had no mcon shapes, so the router dropped its own mcons on our li1 within
+0.19 um of the cells' mcons. The LEF now lists them (design review row 33).
 
-In the run above, pin access found an access point for all 97 pins of the 19 unique instances
-(#stdCellPinNoAp = 0). The detailed router's violation counts by iteration were 94, 34, 46, 2,
+In the run above, pin access found an access point for all 97 pins (#stdCellPinNoAp = 0). The detailed router's violation counts by iteration were 94, 34, 46, 2,
 2 and 0. Its dump at iteration 5 named none of our instances, and its final report is empty.
 Antenna repair after global routing found no violation and inserted no diode, and the check
 after detailed routing found no net or pin violation. The run report is in

@@ -53,6 +53,21 @@ per transient took 500 s with the same rules. Each edge from its own operating p
 that to the 489 s above. The CI run of commit c15b5d9, before characterisation, took 140 s in
 all.
 
+## The routed block
+
+The CI run of commit 5a7f8c7, of the same kind as above (a fresh clone, two cores, an empty
+HOME), added the routed block and took 1128 s in all. Its steps:
+
+| Step | Measured | Notes |
+|---|---|---|
+| Install, strength ratio, cells, extraction | 60 s | as before |
+| Characterisation and Verilog | 543 s | the same ten processes, 539 s to the two Liberty files |
+| `make block` | 198 s | ORFS from synthesis to the final GDS with NUM_CORES=2, and the two checks of doc/block.md |
+| `make pin-access` | 49 s | the four cells in four orientations, first track phase |
+| pytest | 124 s | 841 tests and one expected failure; tests/test_pin_access.py runs OpenROAD |
+| `make block-sim` | under 1 s | the RTL and the routed netlist, 64 addresses each |
+| signoff run, faults included | 154 s | routed 21 s, faults 78 s (four faults) |
+
 ## Build time of each cell on one core
 
 `make bench-cells` builds each listed cell alone with `taskset` on one core. On the code of
