@@ -117,21 +117,25 @@ PDK_ROOT ?= /opt/pdk
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 BLOCK_SIM := build/block_sim
 OUR_VERILOG := $(BLOCK_CELLS:%=verilog/%.v)
+# a run passes only when vvp ends cleanly and the bench printed its PASS line
+define run_bench
+vvp -n $(BLOCK_SIM)/$(1).vvp > $(BLOCK_SIM)/$(1).txt; status=$$?; cat $(BLOCK_SIM)/$(1).txt; \
+test $$status -eq 0 && grep -q '^PASS rangecmp6: all 5 outputs match the model at all 64 addresses$$' $(BLOCK_SIM)/$(1).txt
+endef
+
 block-sim: block-sim-rtl block-sim-routed
 
 block-sim-rtl:
 	mkdir -p $(BLOCK_SIM)
 	iverilog -g2012 -o $(BLOCK_SIM)/rtl.vvp -s rangecmp6_tb block/rangecmp6_tb.v block/rangecmp6.v $(OUR_VERILOG)
-	vvp -n $(BLOCK_SIM)/rtl.vvp > $(BLOCK_SIM)/rtl.txt; status=$$?; cat $(BLOCK_SIM)/rtl.txt; \
-	test $$status -eq 0 && grep -q '^PASS rangecmp6: all 5 outputs match the model at all 64 addresses$$' $(BLOCK_SIM)/rtl.txt
+	$(call run_bench,rtl)
 
 block-sim-routed:
 	mkdir -p $(BLOCK_SIM)
 	test -s $(BLOCK)/6_final.v
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1 -o $(BLOCK_SIM)/routed.vvp -s rangecmp6_tb \
 		block/rangecmp6_tb.v $(BLOCK)/6_final.v $(OUR_VERILOG) $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
-	vvp -n $(BLOCK_SIM)/routed.vvp > $(BLOCK_SIM)/routed.txt; status=$$?; cat $(BLOCK_SIM)/routed.txt; \
-	test $$status -eq 0 && grep -q '^PASS rangecmp6: all 5 outputs match the model at all 64 addresses$$' $(BLOCK_SIM)/routed.txt
+	$(call run_bench,routed)
 
 # OpenROAD's pin access of every listed cell in each orientation, at the first PIN_ACCESS_PHASES of
 # the 17 phases of the met1 x tracks against the sites (all 17 take about 15 minutes on one core)
