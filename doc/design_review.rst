@@ -269,7 +269,8 @@ says that the part is not built yet. "make check" is the test command of the REA
        way out, so the block flow stopped in pin access (DRT-0073) at every placement.
      - high
      - The cell router keeps a way out, 0.49 um of met1 track east or west of the pad, free of
-       other nets at each access point. sa_eq2_1 became two sites wider (19 sites).
+       other nets at the access point of each port of the cell. A join point between two blocks
+       of one cell needs none, and with one there sa_eq2_1 became two sites wider.
      - ``make pin-access`` (OpenROAD's pin access on each cell in four orientations, and with
        ``PIN_ACCESS_PHASES=17`` at every met1 track phase), ``tests/test_pin_access.py``,
        ``tests/test_cells.py`` (the way out, and the old sa_xor2_1 LEF as a case).

@@ -36,9 +36,8 @@ MACRO sa_cmpgt_1
     ANTENNAGATEAREA 0.165000 ;
     PORT
       LAYER li1 ;
-        RECT 7.290 0.995 7.460 1.105 ;
-        RECT 7.290 1.105 7.475 1.275 ;
-        RECT 7.290 1.275 7.460 1.325 ;
+        RECT 7.230 1.445 7.460 1.615 ;
+        RECT 7.290 0.995 7.460 1.445 ;
     END
   END GT_in
   PIN A
@@ -148,10 +147,11 @@ MACRO sa_cmpgt_1
     ANTENNADIFFAREA 0.437250 ;
     PORT
       LAYER li1 ;
+        RECT 7.645 1.105 7.950 1.275 ;
         RECT 7.780 0.655 8.215 0.825 ;
-        RECT 7.780 0.825 7.950 1.530 ;
+        RECT 7.780 0.825 7.950 1.105 ;
+        RECT 7.780 1.275 7.950 1.530 ;
         RECT 7.780 1.530 8.135 1.700 ;
-        RECT 7.965 0.425 8.155 0.655 ;
         RECT 7.965 1.700 8.135 1.865 ;
     END
   END GT_out
@@ -212,7 +212,8 @@ MACRO sa_cmpgt_1
         RECT 6.125 1.955 6.385 2.035 ;
         RECT 6.125 2.035 6.295 2.115 ;
         RECT 6.555 2.175 6.725 2.635 ;
-        RECT 6.810 0.995 6.980 1.615 ;
+        RECT 6.770 1.445 6.980 1.615 ;
+        RECT 6.810 0.995 6.980 1.445 ;
         RECT 7.000 0.085 7.170 0.545 ;
         RECT 7.000 1.955 7.170 2.115 ;
         RECT 7.340 0.295 7.695 0.465 ;
@@ -220,9 +221,12 @@ MACRO sa_cmpgt_1
         RECT 7.445 1.875 7.615 1.955 ;
         RECT 7.445 1.955 7.795 2.125 ;
         RECT 7.445 2.125 7.615 2.205 ;
-        RECT 8.120 0.995 8.290 1.360 ;
+        RECT 8.120 0.995 8.595 1.190 ;
+        RECT 8.120 1.190 8.475 1.360 ;
+        RECT 8.305 1.360 8.475 1.955 ;
         RECT 8.395 0.085 8.565 0.545 ;
         RECT 8.395 2.175 8.565 2.635 ;
+        RECT 8.425 0.765 8.595 0.995 ;
       LAYER mcon ;
         RECT 0.145 -0.085 0.315 0.085 ;
         RECT 0.145 0.595 0.315 0.765 ;
@@ -264,7 +268,7 @@ MACRO sa_cmpgt_1
         RECT 6.585 -0.085 6.755 0.085 ;
         RECT 6.585 2.635 6.755 2.805 ;
         RECT 6.660 0.425 6.830 0.595 ;
-        RECT 6.810 1.445 6.980 1.615 ;
+        RECT 6.770 1.445 6.940 1.615 ;
         RECT 7.045 -0.085 7.215 0.085 ;
         RECT 7.045 2.635 7.215 2.805 ;
         RECT 7.340 0.425 7.510 0.595 ;
@@ -273,8 +277,9 @@ MACRO sa_cmpgt_1
         RECT 7.625 1.955 7.795 2.125 ;
         RECT 7.965 -0.085 8.135 0.085 ;
         RECT 7.965 2.635 8.135 2.805 ;
-        RECT 8.120 1.190 8.290 1.360 ;
+        RECT 8.305 1.785 8.475 1.955 ;
         RECT 8.425 -0.085 8.595 0.085 ;
+        RECT 8.425 0.765 8.595 0.935 ;
         RECT 8.425 2.635 8.595 2.805 ;
       LAYER met1 ;
         RECT 0.115 0.535 0.345 0.825 ;
@@ -305,21 +310,22 @@ MACRO sa_cmpgt_1
         RECT 6.600 0.395 6.890 0.440 ;
         RECT 6.600 0.440 7.600 0.580 ;
         RECT 6.600 0.580 6.890 0.625 ;
-        RECT 6.695 1.460 7.040 1.645 ;
+        RECT 6.695 1.460 7.000 1.645 ;
         RECT 6.695 1.645 6.835 1.800 ;
-        RECT 6.750 1.415 7.040 1.460 ;
+        RECT 6.710 1.415 7.000 1.460 ;
         RECT 7.280 0.395 7.570 0.440 ;
         RECT 7.280 0.580 7.600 0.610 ;
         RECT 7.280 0.610 7.780 0.625 ;
         RECT 7.460 0.625 7.780 0.750 ;
-        RECT 7.595 1.895 7.825 2.185 ;
+        RECT 7.595 1.895 8.535 1.940 ;
+        RECT 7.595 1.940 7.825 2.185 ;
         RECT 7.640 0.750 7.780 0.780 ;
-        RECT 7.640 0.780 8.210 0.920 ;
-        RECT 7.640 1.460 8.210 1.600 ;
-        RECT 7.640 1.600 7.780 1.895 ;
-        RECT 8.060 1.160 8.350 1.390 ;
-        RECT 8.060 1.390 8.210 1.460 ;
-        RECT 8.070 0.920 8.210 1.160 ;
+        RECT 7.640 0.780 8.655 0.920 ;
+        RECT 7.640 1.800 8.535 1.895 ;
+        RECT 8.245 1.755 8.535 1.800 ;
+        RECT 8.245 1.940 8.535 1.985 ;
+        RECT 8.365 0.735 8.655 0.780 ;
+        RECT 8.365 0.920 8.655 0.965 ;
   END
 END sa_cmpgt_1
 END LIBRARY

@@ -94,7 +94,7 @@ def build(cdl_path, tech=None, limit=64) -> Cell:
     return build_flat(subckt, fingers, tech, limit)
 
 
-def build_flat(subckt, fingers, tech, limit=64) -> Cell:
+def build_flat(subckt, fingers, tech, limit=64, inner=()) -> Cell:
     signal_ports = [port for port in subckt.ports if port not in POWER_PORTS]
     placements = place(fingers, subckt.ports, tech, limit=limit)
     problems = []
@@ -110,7 +110,7 @@ def build_flat(subckt, fingers, tech, limit=64) -> Cell:
     for tried, placement in enumerate(placements, 1):
         try:
             drawing = devices.draw(subckt.name, placement, tech, subckt.ports)
-            routed = router.route(drawing, tech, signal_ports)
+            routed = router.route(drawing, tech, signal_ports, inner=inner)
         except (devices.DrawError, router.RouteError) as error:
             problems.append(str(error))
             continue

@@ -173,7 +173,9 @@ def build(subckt, groups, tech, limits, limit=64):
     pieces = []
     tried = rip_ups = 0
     for block in blocks:
-        built = build_flat(block, fold(block, limits), tech, limit)
+        # a block's port that is no port of the cell only joins another block
+        inner = [port for port in block.ports if port not in subckt.ports]
+        built = build_flat(block, fold(block, limits), tech, limit, inner)
         tried += built.tried
         rip_ups += built.routed.rip_ups
         pieces.append(piece(built))

@@ -265,7 +265,7 @@ class Router:
     def clear_side(self, board, net, x, y):
         """The side whose access room no fixed shape blocks, with the fewest other nets in it."""
         best = None
-        for side in SIDES:
+        for side in self.access_sides:
             room = self.access_shapes(x, y, side)
             if any(board.conflicts(layer, rect, net)[0] for layer, rect in room):
                 continue
@@ -314,8 +314,11 @@ class Router:
         return [[]]
 
     # one net
-    def route_net(self, board, net, terminals, access_wanted, penalty):
-        """Connect every terminal of a net and then, for a port, an access point. Returns (NetRoute, victims)."""
+    def route_net(self, board, net, terminals, sides, penalty):
+        """Connect every terminal of a net and then, for a port, an access point with a way out on one of
+        the given sides ("" for none). Returns (NetRoute, victims)."""
+        access_wanted = sides is not None
+        self.access_sides = sides or ()
         targets = [self.targets(terminal) for terminal in terminals]
         shapes, keepouts, access = [], [], []
         victims = set()
@@ -393,7 +396,7 @@ class Router:
             x, y = (rect.x0 + rect.x1) // 2, (rect.y0 + rect.y1) // 2
             if layer != "mcon" or not self.on_track(y):
                 continue
-            for side in SIDES:
+            for side in self.access_sides:
                 room = self.access_shapes(x, y, side)
                 if any(any(board.conflicts(keep_layer, keep, net)) for keep_layer, keep in room):
                     continue
@@ -542,7 +545,7 @@ class Router:
             if target == "access":
                 x, y = self.xs[node[1]], self.ys[node[2]]
                 node_li = [("li1", self.node_rect(LI, x, y))]
-                return least([self.access_shapes(x, y, side) + node_li for side in SIDES])
+                return least([self.access_shapes(x, y, side) + node_li for side in self.access_sides])
             return least(self.joining_options(target, node))
 
         counter = itertools.count()
@@ -655,13 +658,14 @@ class Router:
         return True
 
 
-def route(drawing: Drawing, tech, signal_ports, rounds=ROUNDS, keepouts=(), seeds=None) -> Routed:
+def route(drawing: Drawing, tech, signal_ports, rounds=ROUNDS, keepouts=(), seeds=None, inner=()) -> Routed:
     """Route every signal net by negotiation until no two nets come too near.
 
     Each round reroutes every net against the others' present routes. Running into another
     net is allowed at a price that grows from round to round, and the places where nets met
     keep a history cost, so contested room goes to the net that needs it most. Nets given a
-    seed route keep it until they clash."""
+    seed route keep it until they clash. The ports in inner join other blocks of the same
+    cell, so their access points need no way out for the block router."""
     router = Router(drawing, tech)
     terminals = {}
     for terminal in drawing.terminals:
@@ -701,7 +705,8 @@ def route(drawing: Drawing, tech, signal_ports, rounds=ROUNDS, keepouts=(), seed
             if net not in dirty:
                 continue
             board.routes.pop(net, None)
-            route, victims = router.route_net(board, net, terminals[net], net in signal_ports, penalty)
+            sides = None if net not in signal_ports else ("",) if net in inner else SIDES
+            route, victims = router.route_net(board, net, terminals[net], sides, penalty)
             if route is None:
                 raise RouteError(f"{drawing.name}: {net} cannot be routed even across other nets")
             board.routes[net] = route

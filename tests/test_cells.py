@@ -131,12 +131,7 @@ def test_width_is_whole_sites(cell):
     assert width == boundary.width()
 
 
-# listed misses (signoff/pending): the test runs and must fail until the cell is narrower again
-WIDTH_MISSES = {"sa_eq2_1": "19 sites against 17 since each pin keeps a met1 way out (library:width:sa_eq2_1)"}
-
-
-@pytest.mark.parametrize("cell", [pytest.param(cell, marks=pytest.mark.xfail(strict=True, reason=WIDTH_MISSES[cell]))
-                                  if cell in WIDTH_MISSES else cell for cell in CELLS])
+@pytest.mark.parametrize("cell", CELLS)
 def test_sites_against_kit(cell):
     layout, top = read_gds(cell)
     sites = region(layout, top, "prBoundary").bbox().width() // round(ROW.site * 1000)

@@ -45,37 +45,38 @@ earlier run at 2.5 ns missed by 0.41 ns.
 
 ## Results
 
-The figures below come from the CI run of commit 5a7f8c7 (`.ci/run` on a fresh clone, on two
+The figures below come from the CI run of commit FINALRUN (`.ci/run` on a fresh clone, on two
 cores, 2026-12-21). A local run of `make block` on the same tree gave the same figures, and the
 hand check below was made on that run's build/block.
 
 | Cell | Count | Area (um2) |
 |---|---|---|
 | sa_cmpgt_1 | 6 | 142.6 |
-| sa_eq2_1 | 1 | 23.8 |
+| sa_eq2_1 | 1 | 21.3 |
 | sa_xor2_1 | 3 | 26.3 |
 | sa_xnor2_1 | 2 | 17.5 |
 | sky130_fd_sc_hd__conb_1 (ties) | 10 | |
 | sky130_fd_sc_hd__or2_1 (hit) | 1 | |
-| port and repair buffers (buf_2, buf_4, clkdlybuf4s15_2, clkdlybuf4s50_1, dlygate4sd2_1) | 14 | 125.1 |
+| port and repair buffers (buf_2, buf_4, clkdlybuf4s50_1, dlygate4sd2_1) | 14 | 118.9 |
 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 27 | 33.8 |
-| fill cells | 217 | 1529.0 |
+| fill cells | 219 | 1537.7 |
 
-The 37 logic instances (64 with the taps) take 413 um2, 21% of the core, and our cells take
-210 um2 of it. The flow's buffer_ports put a buffer on each of the 11 ports, and the resizer
+The 37 logic instances (64 with the taps) take 404 um2, 21% of the core, and our cells take
+208 um2 of it. The flow's buffer_ports put a buffer on each of the 11 ports, and the resizer
 upsized some of them after clock tree synthesis to meet setup.
 
-The worst path runs from addr[5] through all six slices to hit: 2.71 ns arrival against
-2.80 ns required, a slack of 0.09 ns. Inside the block it takes 1.99 ns from the addr[5] pin to
-hit, and 1.43 ns from slice 5's A input to slice 0's GT_out. Slice 5 gives its result through
-EQ_out (0.28 ns from A), and each later slice passes it from GT_in to GT_out in 0.22 to
-0.24 ns. These are OpenSTA's figures with our tt Liberty and the routed parasitics
+The worst path runs from addr[5] through all six slices to hit: 2.65 ns arrival against
+2.80 ns required, a slack of 0.15 ns. Inside the block it takes 1.93 ns from the addr[5] pin to
+hit, and 1.45 ns from slice 5's A input to slice 0's GT_out. Slice 5 gives its result through
+EQ_out (0.27 ns from A), and each later slice passes it from GT_in to GT_out in 0.23 to
+0.25 ns. These are OpenSTA's figures with our tt Liberty and the routed parasitics
 (6_final.spef).
 
 As a hand check of one step, slice 3 sees a falling GT_in with a 0.0591 ns slew and drives
-3.03 fF (1.70 fF of slice 2's GT_in and 1.32 fF of wire). Interpolating the GT_in to GT_out
-cell_fall table of sa_cmpgt_1 in the tt Liberty by hand between 0.0531 and 0.1225 ns and
-between 2.68 and 6.20 fF gives 0.228 ns, and OpenSTA reports 0.2286 ns.
+2.88 fF (1.72 fF of slice 2's GT_in and 1.16 fF of wire). Interpolating the GT_in to GT_out
+cell_fall table of sa_cmpgt_1 in the tt Liberty bilinearly between 0.0531 and 0.1225 ns and
+between 2.68 and 6.20 fF (entries of 0.2268, 0.2518, 0.2548 and 0.2796 ns) gives 0.2306 ns,
+and OpenSTA reports 0.2306 ns.
 
 signoff's routed check passes: every row cell is in the block as now drawn, LVS matches
 374 devices, and Magic's and KLayout's DRC find no violation. The Icarus testbench
@@ -99,17 +100,21 @@ that has no access point is left unconnected and the run repeated, so that every
 named. One run a phase is needed because pin access finds access points for one instance of
 each master and orientation and hands them to the rest, whatever their track phase. CI takes
 the first phase (`PIN_ACCESS_PHASES=1`, 4 placements a cell, about a minute). With all 17
-phases (68 placements a cell), on the LEF files of commit bc34a67 and on one core, every pin of
-the four cells was reached, in 15 min 36 s, and each cell had the same number of access points
-at every phase.
+phases (68 placements a cell), on the LEF files committed with this text, every pin of the four
+cells was reached. Each cell ran on a core of its own, and took 136 s (sa_xor2_1), 114 s
+(sa_xnor2_1), 421 s (sa_eq2_1) and 408 s (sa_cmpgt_1). An earlier run on the LEF files of
+commit bc34a67 found each cell with the same number of access points at every phase.
 
 The second run routed, but its GDS failed DRC on mcon spacing: 5 ct.2 violations in KLayout's
 deck and 10 mcon.2 in Magic's, and the places signoff listed lay in sa_eq2_1 and sa_xor2_1
 instances. Our LEF had no mcon shapes, so the router dropped its own mcons on our li1 within
-0.19 um of the cells' mcons. The LEF now lists them (design review row 33).
+0.19 um of the cells' mcons. The LEF now lists them (design review row 33). The third run
+passed signoff's routed check with a 19-site sa_eq2_1, whose join points between its blocks
+also kept a way out. They need none, and the run above is on the 17-site cell.
 
-In the run above, pin access found an access point for all 97 pins (#stdCellPinNoAp = 0). The detailed router's violation counts by iteration were 94, 34, 46, 2,
-2 and 0. Its dump at iteration 5 named none of our instances, and its final report is empty.
+In the run above, pin access found an access point for all 97 pins (#stdCellPinNoAp = 0).
+The detailed router's violation counts by iteration were 39, 26, 41 and 0, so it wrote no
+dump between iterations, and its final report is empty.
 Antenna repair after global routing found no violation and inserted no diode, and the check
 after detailed routing found no net or pin violation. The run report is in
 build/block/router_report.json.

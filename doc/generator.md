@@ -108,8 +108,10 @@ The way out is what OpenROAD's detailed router asks of an access point on a lowe
 tries the via and then a wire of three widths in each direction, and takes the point only if one
 of them is clean. Before we kept it, pin B of sa_xor2_1 had a pad boxed in between pin A's met1
 above and the cell's own met1 below, and the block flow stopped in pin access (doc/block.md).
-Keeping the way out made sa_eq2_1 two sites wider (19 sites); the other three cells kept their
-widths.
+Only a cell's own ports need the way out. A port of one block that only joins another block
+of the same cell (x0 and x1 in sa_eq2_1, x in sa_cmpgt_1) keeps the pad's room alone, because
+the block router never reaches it. With the way out on those too, the NOR2 block of sa_eq2_1
+needed 5 sites instead of 3 and the cell 19 instead of 17.
 
 The LEF gives ANTENNAGATEAREA on each input (the drawn channel area of its gates) and
 ANTENNADIFFAREA on each output (the drawn source and drain area on it), so the block router can
