@@ -45,7 +45,7 @@ earlier run at 2.5 ns missed by 0.41 ns.
 
 ## Results
 
-The figures below come from the CI run of commit FINALRUN (`.ci/run` on a fresh clone, on two
+The figures below come from the CI run of commit 555db18 (`.ci/run` on a fresh clone, on two
 cores, 2026-12-21). A local run of `make block` on the same tree gave the same figures, and the
 hand check below was made on that run's build/block.
 
@@ -79,7 +79,7 @@ between 2.68 and 6.20 fF (entries of 0.2268, 0.2518, 0.2548 and 0.2796 ns) gives
 and OpenSTA reports 0.2306 ns.
 
 signoff's routed check passes: every row cell is in the block as now drawn, LVS matches
-374 devices, and Magic's and KLayout's DRC find no violation. The Icarus testbench
+370 devices, and Magic's and KLayout's DRC find no violation. The Icarus testbench
 (block/rangecmp6_tb.v, `make block-sim`) passes all 64 addresses on the RTL with our Verilog
 models and on build/block/6_final.v with ours and the kit's functional models. `make
 block-sim-rtl` fails, as it must, on tests/faults/block_stage_wiring.patch, which wires slice 2

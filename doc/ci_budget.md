@@ -68,6 +68,11 @@ HOME), added the routed block and took 1128 s in all. Its steps:
 | `make block-sim` | under 1 s | the RTL and the routed netlist, 64 addresses each |
 | signoff run, faults included | 154 s | routed 21 s, faults 78 s (four faults) |
 
+The CI run of commit 555db18, with sa_eq2_1 back at 17 sites, took 999 s: 563 s of
+characterisation, 108 s for `make block` (the detailed router was done in four iterations
+instead of six), 45 s for `make pin-access`, 117 s for pytest (842 tests) and 108 s for
+signoff.
+
 ## Build time of each cell on one core
 
 `make bench-cells` builds each listed cell alone with `taskset` on one core. On the code of
