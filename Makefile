@@ -138,7 +138,7 @@ block-sim-routed:
 	$(call run_bench,routed)
 
 # OpenROAD's pin access of every listed cell in each orientation, at the first PIN_ACCESS_PHASES of
-# the 17 phases of the met1 x tracks against the sites (all 17 took 16 to 18 minutes of one core
+# the 17 phases of the met1 x tracks against the sites (all 17 took 15 to 18 minutes of one core
 # for the four central cells)
 PIN_ACCESS_PHASES ?= 1
 .PHONY: pin-access

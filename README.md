@@ -25,7 +25,7 @@ Other targets: `make block` (rangecmp6 on the central cells, synthesised, placed
 OpenROAD-flow-scripts into build/block, doc/block.md), `make block-sim` (its Icarus testbench
 over all 64 addresses on the RTL and the routed netlist; `make block-sim-rtl` for the RTL
 alone), `make pin-access` (OpenROAD's pin access on each cell in its four orientations;
-`PIN_ACCESS_PHASES=17` also at every phase of the met1 tracks, 16 to 18 minutes of one core),
+`PIN_ACCESS_PHASES=17` also at every phase of the met1 tracks, 15 to 18 minutes of one core),
 `make cells` (GDS and LEF only), `make extract`, `make liberty` (characterisation
 and Liberty only), `make views` (copies the built LEF, Liberty and Verilog over the committed
 lef/, lib/ and verilog/, to be run before committing a change that moves them), `make rules` and
