@@ -19,6 +19,8 @@ import sys
 from collections import Counter
 from pathlib import Path
 
+from .pin_access import NO_ACCESS
+
 KIT_XOR = re.compile(r"^sky130_fd_sc_\w+__x(n)?or\d+_\d+$")
 
 _IDENT = r"(?:[A-Za-z_][A-Za-z0-9_$]*|\\\S+)"
@@ -119,7 +121,6 @@ def check_synth(text: str, cells: list[str], top: str | None = None) -> Counter:
     return counts
 
 
-_NO_ACCESS = re.compile(r"No access point for (\S+)/(\S+) \((\S+)\)")
 _PIN_STAT = re.compile(r"^#(stdCellPinNoAp|stdCellPinCnt)\s*=\s*(\d+)\s*$", re.M)
 _VIOLATIONS = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 _ANTENNA = re.compile(r"\[INFO ANT-0002\] Found (\d+) net violations\.")
@@ -163,7 +164,8 @@ def router_report(block: Path, cells: list[str], netlist: Path | None = None) ->
     stats = dict(_PIN_STAT.findall(access))
     if set(stats) != {"stdCellPinNoAp", "stdCellPinCnt"}:
         raise NetlistError("the pin access summary lacks #stdCellPinNoAp or #stdCellPinCnt")
-    no_access = [(inst, pin, cell) for inst, pin, cell in _NO_ACCESS.findall(access) if cell in cells]
+    no_access = [match.groups() for match in map(NO_ACCESS.match, access.splitlines())
+                 if match and match.group(3) in cells]
 
     route = _read(logs / "5_2_route.log")
     counts = [int(value) for value in _VIOLATIONS.findall(route)]
