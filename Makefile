@@ -37,6 +37,14 @@ strength: build/strength.json
 build/strength.json: sameheightsynth/strength.py signoff/cells.toml | $(VENV)/installed
 	$(PY) -m sameheightsynth.strength
 
+# gate capacitance per um of width for the router's Elmore figures
+.PHONY: gate-capacitance
+gate-capacitance: build/gate_capacitance.json
+
+build/gate_capacitance.json: sameheightsynth/gate_capacitance.py sameheightsynth/strength.py signoff/cells.toml \
+		| $(VENV)/installed
+	$(PY) -m sameheightsynth.gate_capacitance
+
 extract: cells
 	$(SIGNOFF) extract signoff/cells.toml $(CELLS)
 
