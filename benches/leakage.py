@@ -419,8 +419,8 @@ def spice_number(value):
 
 
 def node(index, pin):
-    """The deck node of a signal pin. Pins take the prefix pin_ because a name such as eq is a keyword
-    of ngspice's control language, and v(eq) does not parse."""
+    """The deck node of a signal pin. Pins take the prefix pin_ so that no name reads as an operator
+    of ngspice's control language (v(eq) does not parse); our own pins are kept clear of them too."""
     return f"pin_{index}_{pin.lower()}"
 
 

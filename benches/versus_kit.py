@@ -179,8 +179,8 @@ def header_text(options):
 
 
 def node(pin):
-    """Deck node of a signal pin, prefixed because a pin such as EQ is a keyword of ngspice's
-    control language and v(eq) does not parse."""
+    """Deck node of a signal pin, prefixed so that no pin name reads as an operator of ngspice's
+    control language (v(eq) does not parse); our own pins are kept clear of them too."""
     return pin if pin in SUPPLIES else f"pin_{pin.lower()}"
 
 

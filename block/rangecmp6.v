@@ -51,7 +51,7 @@ module rangecmp6 (
         .A0(addr[4]),
         .B1(STORED[5]),
         .B0(STORED[4]),
-        .EQ(top_eq)
+        .X(top_eq)
     );
 
     // Two XNOR2s, whose inversions cancel, and three XOR2s

@@ -118,7 +118,7 @@ MACRO sa_eq2_1
         RECT 0.000 2.480 7.820 2.960 ;
     END
   END VPWR
-  PIN EQ
+  PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     ANTENNADIFFAREA 0.447000 ;
@@ -135,7 +135,7 @@ MACRO sa_eq2_1
         RECT 3.705 1.470 3.935 1.760 ;
         RECT 3.750 0.885 3.890 1.470 ;
     END
-  END EQ
+  END X
   OBS
       LAYER li1 ;
         RECT 0.000 -0.085 7.820 0.085 ;

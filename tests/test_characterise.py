@@ -79,7 +79,7 @@ def test_cmpgt_groups():
 
 
 def test_eq2_groups():
-    found = groups(cell("sa_eq2_1"), "EQ")
+    found = groups(cell("sa_eq2_1"), "X")
     assert len(found) == 8
     assert all(len(group.states) == 2 and group.when is None for group in found)
 

@@ -68,7 +68,7 @@ def test_and_or_not_truth_tables():
 CELL_TEXT = [
     ("sa_xor2_1", "X", "A^B", "A ^ B"),
     ("sa_xnor2_1", "Y", "!(A^B)", "~(A ^ B)"),
-    ("sa_eq2_1", "EQ", "!(A1^B1)&!(A0^B0)", "~(A1 ^ B1) & ~(A0 ^ B0)"),
+    ("sa_eq2_1", "X", "!(A1^B1)&!(A0^B0)", "~(A1 ^ B1) & ~(A0 ^ B0)"),
     ("sa_cmpgt_1", "EQ_out", "EQ_in&!(A^B)", "EQ_in & ~(A ^ B)"),
     ("sa_cmpgt_1", "GT_out", "GT_in|(EQ_in&A&!B)", "GT_in | (EQ_in & A & ~B)"),
 ]

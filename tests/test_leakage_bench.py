@@ -247,10 +247,10 @@ def test_liberty_inputs_differing_from_netlist_fail(tmp_path):
 
 
 def test_deck_prefixes_signal_nodes():
-    # eq is a keyword of ngspice's control language, so v(eq) would not parse
-    cell = leakage.Cell("sa_eq2_1", ("A", "VGND", "VNB", "VPB", "VPWR", "EQ"), ("A",), {})
+    # a pin named like an operator of ngspice's control language (eq, or) would not parse in v()
+    cell = leakage.Cell("sa_eq2_1", ("A", "VGND", "VNB", "VPB", "VPWR", "X"), ("A",), {})
     deck = leakage.deck_text([cell], Path("h.spice"), Path("n.spice"), 1.8, "tt")
-    assert "X1 pin_1_a vgnd vgnd vpb_1 vpwr_1 pin_1_eq sa_eq2_1\n" in deck
+    assert "X1 pin_1_a vgnd vgnd vpb_1 vpwr_1 pin_1_x sa_eq2_1\n" in deck
     assert "v(pin_1_a)" in deck and "v(a)" not in deck
     assert "Vpwr_1 vpwr_1 0 0\n" in deck and "Vvgnd vgnd 0 -1.8\n" in deck
 

@@ -218,6 +218,7 @@ def test_netlist_reaches_only_its_own_cell(tmp_path, capsys, monkeypatch):
 
 
 def test_signal_pins_get_their_own_node_names():
-    # EQ is a keyword of ngspice's control language, so v(eq) would not parse
-    assert versus_kit.node("EQ") == "pin_eq"
+    # a pin named like an operator of ngspice's control language (eq, or) would not parse in v()
+    assert versus_kit.node("X") == "pin_x"
+    assert versus_kit.node("or") == "pin_or"
     assert versus_kit.node("VPWR") == "VPWR"

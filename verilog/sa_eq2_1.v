@@ -8,7 +8,7 @@ module sa_eq2_1 (
     A0,
     B1,
     B0,
-    EQ
+    X
 `ifdef USE_POWER_PINS
     , VPWR, VGND, VPB, VNB
 `endif
@@ -17,7 +17,7 @@ module sa_eq2_1 (
     input wire A0;
     input wire B1;
     input wire B0;
-    output wire EQ;
+    output wire X;
 `ifdef USE_POWER_PINS
     inout wire VPWR;
     inout wire VGND;
@@ -30,13 +30,13 @@ module sa_eq2_1 (
     supply0 VNB;
 `endif
 
-    assign EQ = ~(A1 ^ B1) & ~(A0 ^ B0);
+    assign X = ~(A1 ^ B1) & ~(A0 ^ B0);
 
     specify
-        (A1 => EQ) = (0.3565798248, 0.2331114727);
-        (A0 => EQ) = (0.3349155115, 0.2273623326);
-        (B1 => EQ) = (0.3431719432, 0.2274309294);
-        (B0 => EQ) = (0.3216535967, 0.2201886262);
+        (A1 => X) = (0.3565798247, 0.2331114727);
+        (A0 => X) = (0.3349155115, 0.2273623326);
+        (B1 => X) = (0.3431719433, 0.2274309294);
+        (B0 => X) = (0.3216535966, 0.2201886262);
     endspecify
 endmodule
 `endcelldefine
