@@ -243,8 +243,7 @@ says that the part is not built yet. "make check" is the test command of the REA
        measures them.
      - high
      - Every edge is its own transient from its own operating point.
-     - signoff's arcs check; ``tests/test_standin_eq2.py`` (every group of sa_eq2_1 at the centre
-       of the grid, each edge from its own operating point).
+     - signoff's arcs check, on every cell (on sa_eq2_1 since its output became X, finding 31).
    * - 30
      - ngspice's default charge tolerance (1e-14 C) is larger than the charge on most nodes of a
        cell, so its error control let the step grow across fast edges: a 72 ps slew of
@@ -255,13 +254,18 @@ says that the part is not built yet. "make check" is the test command of the REA
        step, delays came within 0.3% and slews within 1.5% at a fiftieth of the time.
      - signoff's arcs check; ``tests/test_characterise.py`` (crossings on an RC edge).
    * - 31
-     - signoff's logic and arcs decks probe the output of sa_eq2_1 as ``v(eq)``, which ngspice's
-       control language reads as its equality operator, so no run finishes. The pin name EQ is
-       the specification's.
+     - signoff's logic and arcs decks probed the output of sa_eq2_1, then named EQ, as
+       ``v(eq)``, which ngspice's control language reads as its equality operator, so no run
+       finished, and no user's script could probe that pin either.
      - medium
-     - The item stays open as a tool row, and our own check stands in.
-     - signoff/pending (cells:logic:sa_eq2_1/*, cells:arcs:sa_eq2_1/*);
-       ``tests/test_standin_eq2.py``.
+     - The plan names a single output as the kit names it on the cell of the same function, and X
+       where the kit has no such cell, and no pin like an operator of the control language (eq,
+       ne, gt, lt, ge, le, and, or, not). The output of sa_eq2_1 is now X. signoff's own logic
+       and arcs checks now run on sa_eq2_1 at tt and ss and pass (``signoff run
+       signoff/cells.toml`` on commit 0479709: its 4 logic and 82 arcs items), so the two tool
+       rows of signoff/pending and the stand-in test that took their place are gone.
+     - signoff's logic and arcs checks; ``tests/test_pin_names.py`` (every pin of
+       ``cells/*.cdl``, and the refused cases of tests/cases/pin_names).
    * - 32
      - OpenROAD's detailed router takes an access point on a li1 pin only if a met1 wire can
        leave its via for three wire widths (0.42 um) east, west, north or south. Pin B of

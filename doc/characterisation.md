@@ -72,6 +72,10 @@ rather than drive it into an edge that the next input may not take.
 
 signoff's logic, liberty and arcs checks judge the Liberty and Verilog at both corners. Its arcs
 check re-simulates one grid point of every table and capacitance, energy and three leakage states.
+They run on sa_eq2_1 as on the other cells since its output was renamed from EQ to X (commit
+0479709, where its 4 logic and 82 arcs items passed at tt and ss): signoff's decks could not probe
+a pin named EQ, because `v(eq)` is a syntax error in ngspice's control language, and a test of our
+own stood in until then. tests/test_pin_names.py keeps every pin clear of those operators.
 The leakage bench (benches/leakage.py) compares every state with its own deck on signoff's header
 and netlist. tests/test_hand_checks.py compares one leakage state and one internal energy of
 sa_xor2_1 with hand-built decks (benches/checks/energy_sa_xor2_1.md).

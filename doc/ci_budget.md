@@ -28,7 +28,7 @@ core with the models loaded once (the sum is 962 s, so two cores cannot finish i
 |---|---|---|---|---|
 | sa_xor2_1 | X | 27 | 28 | 400 |
 | sa_xnor2_1 | Y | 29 | 28 | 400 |
-| sa_eq2_1 | EQ | 204 | 203 | 928 |
+| sa_eq2_1 | X (then named EQ) | 204 | 203 | 928 |
 | sa_cmpgt_1 | EQ_out | 118 | 113 | 560 and 561 |
 | sa_cmpgt_1 | GT_out | 112 | 100 | 516 |
 
@@ -72,6 +72,12 @@ The CI run of commit 555db18, with sa_eq2_1 back at 17 sites, took 999 s: 563 s 
 characterisation, 108 s for `make block` (the detailed router was done in four iterations
 instead of six), 45 s for `make pin-access`, 117 s for pytest (842 tests) and 108 s for
 signoff.
+
+Commit 0479709 renamed the output of sa_eq2_1 from EQ to X, which signoff's decks can probe, so
+signoff's own logic and arcs checks now run on sa_eq2_1 at tt and ss, and the stand-in test that
+ran its own ngspice decks (tests/test_standin_eq2.py, 36 tests) is gone. On that commit, on the
+shared development machine rather than a CI run, pytest held 813 tests and took 95 s, and
+`signoff run signoff/cells.toml` took 68 s (logic and arcs 24 s each, the four faults 38 s).
 
 ## Build time of each cell on one core
 
