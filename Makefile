@@ -27,8 +27,9 @@ library:
 
 cells: $(CELLS:%=build/gds/%.gds)
 
-# every cell is rebuilt after a new strength ratio, because the sizer's widths follow it
-build/gds/%.gds: cells/%.cdl $(SOURCES) build/strength.json | $(VENV)/installed
+# every cell is rebuilt after a new strength ratio, because the sizer's widths follow it, and after a
+# new gate capacitance, which the Elmore report takes
+build/gds/%.gds: cells/%.cdl $(SOURCES) build/strength.json build/gate_capacitance.json | $(VENV)/installed
 	$(PY) -m sameheightsynth.cli build $<
 
 .PHONY: strength
@@ -192,7 +193,7 @@ clean:
 	rm -rf build
 
 # each listed cell built alone on one core: build time and placements tried
-bench-cells: build/strength.json | $(VENV)/installed
+bench-cells: build/strength.json build/gate_capacitance.json | $(VENV)/installed
 	$(PY) tools/bench_cells.py $(CELLS) --json build/reports/bench_cells.json
 
 # our listed cells beside the kit's xor2_1 and xnor2_1, each kit cell at its counterpart's reference load

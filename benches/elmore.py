@@ -11,6 +11,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -24,6 +25,7 @@ from sameheightsynth.template import TemplateError
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = Path("signoff/cells.toml")
+LIMITS = Path("signoff/cells.limits.toml")
 TEMPLATE = Path("template/sky130_hd.toml")
 RULES = Path("rules/sky130.toml")
 
@@ -49,7 +51,7 @@ RISE_FACTOR = 1e-3
 SIZE_TOLERANCE = 1
 
 HEADER = ("net", "role", "source", "sink", "sink_kind", "model", "width_um", "gate_c_f", "wire_c_f",
-          "load_c_f", "elmore_s")
+          "load_c_f", "elmore_s", "problem")
 WIRED = ("input", "output", "internal")
 ROLES = (*WIRED, "diffusion")
 SINK_KINDS = {"pin": "pin", "g": "gate", "d": "drain", "s": "source"}
@@ -294,10 +296,12 @@ def read_report(path):
             raise BenchError(f"{where}: net name {name!r} is garbled")
         if role not in ROLES:
             raise BenchError(f"{where}: unknown role {role!r}")
+        if row["problem"]:
+            raise BenchError(f"{where}: the router could not model net {name}: {row['problem']}")
         if name in nets and (role == "diffusion" or nets[name].role == "diffusion"):
             raise BenchError(f"{where}: net {name} has a second row, and a diffusion net has exactly one")
         if role == "diffusion":
-            filled = [key for key in HEADER[2:] if row[key]]
+            filled = [key for key in HEADER[2:-1] if row[key]]
             if filled:
                 raise BenchError(f"{where}: diffusion net {name} gives {filled[0]}, which must be empty")
             nets[name] = RouterNet(name, role, number)
@@ -773,18 +777,41 @@ class SinkResult:
     moment: float
 
 
-def distance_from_one(ratio):
-    return math.inf if ratio <= 0 else max(ratio, 1 / ratio)
+def read_bands(path, cell):
+    """The spec's (min, max) of the cell's ratio and capacitance ratio rows, from the limits file."""
+    try:
+        data = tomllib.loads(Path(path).read_text(encoding="utf-8"))
+    except OSError as error:
+        raise BenchError(f"{path}: cannot read: {error.strerror or error}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise BenchError(f"{path}: not TOML: {error}") from None
+    bands = {}
+    for kind, figure in (("ratio", f"elmore.{cell}_ratio"), ("cap", f"elmore.{cell}_cap_ratio")):
+        rows = [row for row in data.get("spec", []) if isinstance(row, dict) and row.get("figure") == figure]
+        if len(rows) != 1:
+            raise BenchError(f"{path}: {len(rows)} spec rows judge {figure}, not one")
+        low, high = rows[0].get("min"), rows[0].get("max")
+        if not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in (low, high)) \
+                or not 0 < low < 1 < high:
+            raise BenchError(f"{path}: the row of {figure} has no band about 1 (min {low!r}, max {high!r})")
+        bands[kind] = (float(low), float(high))
+    return bands
 
 
-def farthest(ratios):
-    """The (key, ratio) farthest from 1 by max(r, 1/r), the first of a tie.
+def distance_from_one(ratio, band):
+    """How far a ratio lies towards the edge of its band, 1 at either limit, so that the pick
+    does not rank a ratio just past one limit below one just inside the other."""
+    low, high = band
+    if ratio <= 0:
+        return math.inf
+    return math.log(ratio) / math.log(high) if ratio >= 1 else math.log(ratio) / math.log(low)
 
-    By this measure the band 0.75 to 1.33 is even except between 1.33 and 1/0.75 (1.3333), where a
-    ratio outside the band ranks below an inside one just over 0.75."""
+
+def farthest(ratios, band):
+    """The (key, ratio) farthest towards the edge of the band, the first of a tie."""
     if not ratios:
         raise BenchError("no ratio to pick from")
-    key = max(ratios, key=lambda item: distance_from_one(ratios[item]))
+    key = max(ratios, key=lambda item: distance_from_one(ratios[item], band))
     return key, ratios[key]
 
 
@@ -828,7 +855,7 @@ class Figures:
     small_error: float
 
 
-def figures(cell, results, caps, diffusion_moments):
+def figures(cell, results, caps, diffusion_moments, bands):
     """The three figures of a cell from its sinks, its nets' capacitance ratios and the largest moment
     (ps) of each diffusion net, which the router leaves at 0."""
     ratios = sink_ratios(results)
@@ -841,12 +868,12 @@ def figures(cell, results, caps, diffusion_moments):
                          "so the small-error row cannot be judged")
     if not caps:
         raise BenchError(f"{cell}: no wired net, so the capacitance row cannot be judged")
-    worst, ratio = farthest(ratios)
-    cap_net, cap = farthest(caps)
+    worst, ratio = farthest(ratios, bands["ratio"])
+    cap_net, cap = farthest(caps, bands["cap"])
     return Figures(worst, ratio, cap_net, cap, max(errors))
 
 
-def judge(cell, wired, diffusion, wired_moments, diffusion_moments):
+def judge(cell, wired, diffusion, wired_moments, diffusion_moments, bands):
     """The printed lines of one cell and its sink results."""
     lines, results, caps = [], [], {}
     for net, moments in zip(wired, wired_moments):
@@ -868,7 +895,7 @@ def judge(cell, wired, diffusion, wired_moments, diffusion_moments):
                      f"ngspice {largest[net.deck.name]:.4f} ps over {len(net.terminals)} terminals, router none, "
                      f"extracted wiring {net.deck.wiring_c * 1e15:.4f} fF")
 
-    chosen = figures(cell, results, caps, largest)
+    chosen = figures(cell, results, caps, largest, bands)
     worst = chosen.worst
     lines += [f"{cell} farthest from 1: net {worst.net} sink {worst.sink} ({worst.extracted}), "
               f"router {worst.router * 1e12:.4f} ps, ngspice {worst.moment * 1e12:.4f} ps, ratio {chosen.ratio:.4f}",
@@ -901,6 +928,7 @@ def read_setting(environment):
 
 def bench_cell(name, extraction, root, reports, gate_c, options, folder):
     report = read_report(Path(reports) / f"{name}.elmore.csv")
+    bands = read_bands(Path(root) / LIMITS, name)
     subckt, fingers = cell_fingers(root, name)
     check_resistors(extraction)
 
@@ -921,7 +949,7 @@ def bench_cell(name, extraction, root, reports, gate_c, options, folder):
 
     decks = [net.deck for net in wired] + [net.deck for net in diffusion]
     moments = simulate(name, decks, options, folder)
-    printed, results = judge(name, wired, diffusion, moments[:len(wired)], moments[len(wired):])
+    printed, results = judge(name, wired, diffusion, moments[:len(wired)], moments[len(wired):], bands)
     with (Path(folder) / f"elmore_{name}.csv").open("w", newline="") as output:
         writer = csv.writer(output)
         writer.writerow(("net", "sink", "extracted", "router_s", "ngspice_s"))

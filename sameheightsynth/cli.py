@@ -9,7 +9,9 @@ import time
 from pathlib import Path
 
 from . import cell as cell_module
-from . import sizer
+from . import elmore, sizer
+from . import gate_capacitance as gate_module
+from . import rules as rules_module
 from .folder import FoldError
 from .layout import replace_atomically, write_gds
 from .lef import write_lef
@@ -33,20 +35,28 @@ def report(cell, seconds) -> dict:
 
 def build_command(arguments) -> int:
     out = Path(arguments.out)
-    ratio = None
+    ratio = gate_capacitance = None
     failures = 0
+    parasitics = elmore.Parasitics.from_rules(rules_module.load())
     for path in arguments.cdl:
         started = time.monotonic()
         try:
             subckt = read_cell(path)
             if ratio is None:
                 ratio = sizer.load_strength(out / "strength.json")
+            if gate_capacitance is None:
+                gate_capacitance = gate_module.load(out / "gate_capacitance.json")
             sizing = sizer.size(subckt, ratio)
             cell = cell_module.build(path)
+            delays = elmore.report(cell, parasitics, gate_capacitance)
         except sizer.StrengthFileError as error:
             print(f"sameheightsynth: {error}", file=sys.stderr)
             return 1
-        except (NetlistError, FoldError, PlaceError, cell_module.BuildError, sizer.SizerError) as error:
+        except gate_module.GateCapacitanceError as error:
+            print(f"sameheightsynth: {error} (run make gate-capacitance)", file=sys.stderr)
+            return 1
+        except (NetlistError, FoldError, PlaceError, cell_module.BuildError, sizer.SizerError,
+                elmore.ElmoreError) as error:
             print(f"sameheightsynth: {error}", file=sys.stderr)
             failures += 1
             continue
@@ -55,6 +65,9 @@ def build_command(arguments) -> int:
         summary = report(cell, time.monotonic() - started)
         text = json.dumps(summary, indent=1) + "\n"
         replace_atomically(out / "reports" / f"{cell.name}.layout.json",
+                           lambda temporary: Path(temporary).write_text(text))
+        text = elmore.csv_text(delays)
+        replace_atomically(out / "reports" / f"{cell.name}.elmore.csv",
                            lambda temporary: Path(temporary).write_text(text))
         rows = sizer.compare(cell.subckt, sizing)
         replace_atomically(out / "reports" / f"{cell.name}.sizing.csv",

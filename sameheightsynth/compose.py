@@ -29,6 +29,7 @@ class Piece:
     channels: list
     gate_xs: list
     columns: list
+    fingers: list        # (Finger, channel rect)
 
     def placed(self, offset, flipped):
         def move(rect):
@@ -48,7 +49,8 @@ class Piece:
                            router.flip_side(point.side) if flipped else point.side) for point in self.access],
             [(net, move(rect)) for net, rect in self.channels],
             [move_x(x) for x in self.gate_xs],
-            list(reversed(self.columns)) if flipped else list(self.columns))
+            list(reversed(self.columns)) if flipped else list(self.columns),
+            [(finger, move(rect)) for finger, rect in self.fingers])
 
 
 @dataclass
@@ -60,6 +62,7 @@ class Placed:
     channels: list
     gate_xs: list
     columns: list
+    fingers: list
 
 
 def block_subckts(subckt, groups) -> list:
@@ -93,7 +96,7 @@ def piece(cell) -> Piece:
     drawing = cell.drawing
     return Piece(cell.width, drawing.shapes[drawing.frame:], list(cell.routed.shapes),
                  list(drawing.terminals), list(cell.routed.access), list(drawing.channels),
-                 list(drawing.gate_xs), list(cell.placement.columns))
+                 list(drawing.gate_xs), list(cell.placement.columns), list(drawing.fingers))
 
 
 def wiring(pieces, order, flips, nets) -> int:
@@ -126,6 +129,7 @@ def join(subckt, pieces, order, flips, tech, between, gap=0):
         placed = pieces[index].placed(offset, flipped)
         drawing.shapes.extend(placed.shapes)
         drawing.channels.extend(placed.channels)
+        drawing.fingers.extend(placed.fingers)
         drawing.gate_xs.extend(placed.gate_xs)
         columns.extend(placed.columns)
         drawing.terminals.extend(terminal for terminal in placed.terminals if terminal.net not in between)

@@ -38,6 +38,7 @@ class Drawing:
     terminals: list = field(default_factory=list)
     ports: list = field(default_factory=list)
     channels: list = field(default_factory=list)   # (gate net, rect) of every transistor
+    fingers: list = field(default_factory=list)    # (Finger, channel rect) of every transistor
     gate_xs: list = field(default_factory=list)
     frame: int = 0       # shapes[:frame] are the row frame: rails, wells, implants, markers
 
@@ -120,6 +121,7 @@ def draw_row(drawing, placement: Placement, tech, row):
         channel = Rect(x - half, low, x + half, high)
         drawing.add("diff", channel, None)
         drawing.channels.append((column.gate, channel))
+        drawing.fingers.append((slot.finger, channel))
 
         # left end
         if index == 0 or placement.gaps[row][index - 1].kind in ("break", "open"):

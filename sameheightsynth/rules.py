@@ -30,7 +30,8 @@ REQUIRED = (
     "m1.1", "m1.2", "m1.4", "m1.5", "m1.6",
 )
 
-# Parasitics: key, Magic extract keyword, a Magic type the statement must cover, unit
+# Parasitics: key, Magic extract keyword, a Magic type the statement must cover, unit and, for an
+# overlap, the type underneath
 PARASITICS = (
     ("li1.sheet_resistance", "resist", "locali", "ohm/square"),
     ("met1.sheet_resistance", "resist", "metal1", "ohm/square"),
@@ -45,7 +46,34 @@ PARASITICS = (
     ("met1.perimeter_cap", "defaultperimeter", "metal1", "aF/um"),
     ("poly.area_cap", "defaultareacap", "poly", "aF/um2"),
     ("poly.perimeter_cap", "defaultperimeter", "poly", "aF/um"),
+    ("li1.sidewall_cap", "defaultsidewall", "locali", "aF"),
+    ("li1.sidewall_offset", "defaultsidewall", "locali", "um"),
+    ("met1.sidewall_cap", "defaultsidewall", "metal1", "aF"),
+    ("met1.sidewall_offset", "defaultsidewall", "metal1", "um"),
+    ("poly.sidewall_cap", "defaultsidewall", "poly", "aF"),
+    ("poly.sidewall_offset", "defaultsidewall", "poly", "um"),
+    ("li1.over_poly_cap", "defaultoverlap", "locali", "aF/um2", "poly"),
+    ("li1.over_diff_cap", "defaultoverlap", "locali", "aF/um2", "ndiff"),
+    ("met1.over_li1_cap", "defaultoverlap", "metal1", "aF/um2", "locali"),
+    ("met1.over_poly_cap", "defaultoverlap", "metal1", "aF/um2", "poly"),
+    ("met1.over_diff_cap", "defaultoverlap", "metal1", "aF/um2", "ndiff"),
+    ("li1.fringe_to_poly_cap", "defaultsideoverlap", "locali", "aF/um", "poly"),
+    ("li1.fringe_to_diff_cap", "defaultsideoverlap", "locali", "aF/um", "ndiff"),
+    ("li1.fringe_to_met1_cap", "defaultsideoverlap", "locali", "aF/um", "metal1"),
+    ("met1.fringe_to_li1_cap", "defaultsideoverlap", "metal1", "aF/um", "locali"),
+    ("met1.fringe_to_poly_cap", "defaultsideoverlap", "metal1", "aF/um", "poly"),
+    ("met1.fringe_to_diff_cap", "defaultsideoverlap", "metal1", "aF/um", "ndiff"),
+    ("poly.fringe_to_li1_cap", "defaultsideoverlap", "poly", "aF/um", "locali"),
+    ("poly.fringe_to_met1_cap", "defaultsideoverlap", "poly", "aF/um", "metal1"),
+    ("ndiff.sheet_resistance", "resist", "ndiff", "ohm/square"),
+    ("pdiff.sheet_resistance", "resist", "pdiff", "ohm/square"),
+    ("extract.sidehalo", "sidehalo", "", "um"),
 )
+
+# Where a statement keeps its value. A sidewall's offset is optional and 0 when left out.
+VALUE_FIELD = {"resist": 2, "contact": 2, "defaultareacap": 3, "defaultperimeter": 3, "defaultsidewall": 3,
+               "defaultoverlap": 5, "defaultsideoverlap": 5, "sidehalo": 1}
+OFFSET_FIELD = 4
 
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)")
 
@@ -776,31 +804,40 @@ class _Magic:
         if not any(words[:2] == ["units", "microns"] for _, words, _ in statements):
             raise RuleError(f"{self.file}: the extract style does not state 'units microns'")
         table = {}
-        for key, keyword, magic_type, unit in PARASITICS:
+        for key, keyword, magic_type, unit, *under in PARASITICS:
             wanted = self.canonical.get(magic_type)
+            below = self.canonical.get(under[0]) if under else None
             matches = []
             for line, words, text in statements:
-                if words[0] != keyword or len(words) < 3:
+                if words[0] != keyword:
                     continue
-                if wanted is not None and wanted in self.type_list(words[1], line):
+                if not magic_type:
                     matches.append((line, words, text))
+                    continue
+                if len(words) < 3 or wanted is None or wanted not in (self.type_list(words[1], line) or []):
+                    continue
+                if under and (len(words) < 4 or below not in (self.type_list(words[3], line) or [])):
+                    continue
+                matches.append((line, words, text))
             if len(matches) != 1:
                 what = "no" if not matches else "more than one"
-                raise RuleError(f"{self.file}: {what} '{keyword}' statement covers {magic_type} "
+                over = f" over {under[0]}" if under else ""
+                raise RuleError(f"{self.file}: {what} '{keyword}' statement covers {magic_type}{over} "
                                 f"(needed for parasitic {key})")
             line, words, text = matches[0]
-            position = 2 if keyword in ("resist", "contact") else 3
-            if len(words) <= position:
+            position = OFFSET_FIELD if key.endswith("_offset") else VALUE_FIELD[keyword]
+            fields = words + ["0"] if key.endswith("_offset") and len(words) == position else words
+            if len(fields) <= position:
                 raise RuleError(f"{_source(self.file, line)}: {keyword} statement has too few fields")
-            raw = _parse_number(words[position])
+            raw = _parse_number(fields[position])
             if raw is None:
-                raise RuleError(f"{_source(self.file, line)}: {keyword} value {words[position]!r} is not a number")
+                raise RuleError(f"{_source(self.file, line)}: {keyword} value {fields[position]!r} is not a number")
             # Magic states resistances in milliohms, for a contact per contact cut
             value = raw / 1000 if keyword in ("resist", "contact") else raw
             table[key] = {
                 "value": _number_text(value),
                 "unit": unit,
-                "layers": self.layer_of(wanted),
+                "layers": (self.layer_of(wanted) if magic_type else []) + (self.layer_of(below) if under else []),
                 "source": _source(self.file, line),
                 "statement": " ".join(words),
             }

@@ -86,7 +86,8 @@ def piece(width=1000):
         terminals=[Terminal("a", Rect(100, 0, 300, 50), "pad", 200)],
         access=[router.Access("a", 200, 510)],
         channels=[("g", Rect(400, 0, 550, 420))],
-        gate_xs=[475], columns=["g1", "g2"])
+        gate_xs=[475], columns=["g1", "g2"],
+        fingers=[("MN1.0", Rect(400, 0, 550, 420))])
 
 
 def test_placed_as_drawn():
@@ -105,6 +106,7 @@ def test_placed_mirrored():
     assert placed.channels[0][1] == Rect(2450, 0, 2600, 420)
     assert placed.gate_xs == [2525]
     assert placed.columns == ["g2", "g1"]
+    assert placed.fingers == [("MN1.0", Rect(2450, 0, 2600, 420))]
 
 
 def test_wiring_counts_only_nets_between_blocks():

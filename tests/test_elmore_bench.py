@@ -19,6 +19,7 @@ import elmore  # noqa: E402
 from elmore import BenchError  # noqa: E402
 
 LOW, HIGH, SMALL_LIMIT = 0.75, 1.33, 0.05
+BANDS = {"ratio": (LOW, HIGH), "cap": (LOW, HIGH)}
 NETLIST = CASES / "case_nand2.spice"
 REPORT = CASES / "case_nand2.elmore.csv"
 GATES = CASES / "gate_capacitance.json"
@@ -135,8 +136,8 @@ def test_twice_the_wire_resistance_leaves_the_band(project, tmp_path, capsys):
     doubled = [rows[0]]
     for row in rows[1:]:
         fields = row.split(",")
-        if fields[-1]:
-            fields[-1] = f"{2 * float(fields[-1]):.6g}"
+        if fields[-2]:
+            fields[-2] = f"{2 * float(fields[-2]):.6g}"
         doubled.append(",".join(fields))
     assert bench(project, tmp_path, "\n".join(doubled) + "\n") == 0
     ratio = float(figures(capsys.readouterr().out)["case_nand2_ratio"])
@@ -199,13 +200,13 @@ def test_interchangeable_fingers_pair_by_delay_in_the_extraction():
 
 @pytest.mark.parametrize("ratio", [0.751, 1.329])
 def test_ratio_inside_band(ratio):
-    chosen = elmore.figures("cell", [result(ratio, 1.0), result(0.01, 0.01)], {"A": 1.0}, {})
+    chosen = elmore.figures("cell", [result(ratio, 1.0), result(0.01, 0.01)], {"A": 1.0}, {}, BANDS)
     assert chosen.ratio == pytest.approx(ratio) and LOW <= chosen.ratio <= HIGH
 
 
 @pytest.mark.parametrize("ratio", [0.749, 1.331])
 def test_ratio_past_band(ratio):
-    chosen = elmore.figures("cell", [result(ratio, 1.0), result(0.01, 0.01)], {"A": 1.0}, {})
+    chosen = elmore.figures("cell", [result(ratio, 1.0), result(0.01, 0.01)], {"A": 1.0}, {}, BANDS)
     assert chosen.ratio == pytest.approx(ratio) and not LOW <= chosen.ratio <= HIGH
 
 
@@ -213,25 +214,25 @@ def test_ratio_past_band(ratio):
     (0.751e-15, 1e-15, True), (1.329e-15, 1e-15, True), (0.749e-15, 1e-15, False), (1.331e-15, 1e-15, False)])
 def test_cap_ratio_at_the_band(router, extracted, inside):
     ratio = elmore.cap_ratio(router, extracted, "cell net A")
-    chosen = elmore.figures("cell", [result(1.0, 1.0), result(0.01, 0.01)], {"A": ratio}, {})
+    chosen = elmore.figures("cell", [result(1.0, 1.0), result(0.01, 0.01)], {"A": ratio}, {}, BANDS)
     assert (LOW <= chosen.cap_ratio <= HIGH) == inside
 
 
 @pytest.mark.parametrize("error, inside", [(0.0499, True), (0.0501, False)])
 def test_small_error_at_the_limit(error, inside):
-    chosen = elmore.figures("cell", [result(1.0, 1.0), result(0.02 + error, 0.02, sink="MNb.0:g")], {"A": 1.0}, {})
+    chosen = elmore.figures("cell", [result(1.0, 1.0), result(0.02 + error, 0.02, sink="MNb.0:g")], {"A": 1.0}, {}, BANDS)
     assert chosen.small_error == pytest.approx(error)
     assert (chosen.small_error <= SMALL_LIMIT) == inside
 
 
 @pytest.mark.parametrize("error, inside", [(0.0499, True), (0.0501, False)])
 def test_diffusion_net_counts_as_small_error(error, inside):
-    chosen = elmore.figures("cell", [result(1.0, 1.0)], {"A": 1.0}, {"nst": error})
+    chosen = elmore.figures("cell", [result(1.0, 1.0)], {"A": 1.0}, {"nst": error}, BANDS)
     assert (chosen.small_error <= SMALL_LIMIT) == inside
 
 
 def test_a_sink_of_exactly_the_threshold_is_judged_by_ratio():
-    chosen = elmore.figures("cell", [result(0.2, 0.1), result(0.01, 0.01)], {"A": 1.0}, {})
+    chosen = elmore.figures("cell", [result(0.2, 0.1), result(0.01, 0.01)], {"A": 1.0}, {}, BANDS)
     assert chosen.ratio == pytest.approx(2) and chosen.small_error == pytest.approx(0)
 
 
@@ -240,7 +241,7 @@ def test_farthest_ratio_in_both_orders(first):
     # 1 / 0.8 = 1.25 is farther from 1 than 1.2
     second = 2.0 - first
     sinks = [result(first, 1.0, sink="MNa.0:g"), result(second, 1.0, sink="MPa.0:g"), result(0.01, 0.01)]
-    chosen = elmore.figures("cell", sinks, {"A": first, "B": second}, {})
+    chosen = elmore.figures("cell", sinks, {"A": first, "B": second}, {}, BANDS)
     assert chosen.ratio == pytest.approx(0.8) and chosen.worst.sink == ("MNa.0:g" if first == 0.8 else "MPa.0:g")
     assert chosen.cap_ratio == pytest.approx(0.8) and chosen.cap_net == ("A" if first == 0.8 else "B")
 
@@ -249,25 +250,25 @@ def test_farthest_ratio_in_both_orders(first):
 def test_largest_small_error_in_both_orders(errors):
     sinks = [result(1.0, 1.0)]
     sinks += [result(0.02 + error, 0.02, sink=f"M{index}.0:g") for index, error in enumerate(errors)]
-    assert elmore.figures("cell", sinks, {"A": 1.0}, {}).small_error == pytest.approx(0.03)
+    assert elmore.figures("cell", sinks, {"A": 1.0}, {}, BANDS).small_error == pytest.approx(0.03)
     assert elmore.figures("cell", [result(1.0, 1.0)], {"A": 1.0},
-                          dict(zip(("n1", "n2"), errors))).small_error == pytest.approx(0.03)
+                          dict(zip(("n1", "n2"), errors)), BANDS).small_error == pytest.approx(0.03)
 
 
 def test_zero_router_figure_is_the_farthest():
     chosen = elmore.figures("cell", [result(5.0, 1.0), result(0.0, 1.0, sink="pin"), result(0.01, 0.01)],
-                            {"A": 1.0}, {})
+                            {"A": 1.0}, {}, BANDS)
     assert chosen.ratio == 0 and chosen.worst.sink == "pin"
 
 
 def test_no_sink_over_the_threshold_fails():
     with pytest.raises(BenchError, match=r"no sink reached 0.1 ps in ngspice, so the ratio row cannot be judged"):
-        elmore.figures("cell", [result(0.05, 0.0999)], {"A": 1.0}, {})
+        elmore.figures("cell", [result(0.05, 0.0999)], {"A": 1.0}, {}, BANDS)
 
 
 def test_no_small_sink_or_diffusion_net_fails():
     with pytest.raises(BenchError, match=r"so the small-error row cannot be judged"):
-        elmore.figures("cell", [result(1.0, 1.0)], {"A": 1.0}, {})
+        elmore.figures("cell", [result(1.0, 1.0)], {"A": 1.0}, {}, BANDS)
 
 
 @pytest.mark.parametrize("extracted", [0.0, -1e-16])
@@ -351,14 +352,14 @@ def test_source_that_cannot_be_matched_fails(project, tmp_path, capsys, no_ngspi
 
 
 def test_gate_named_by_no_sink_fails(project, tmp_path, capsys, no_ngspice):
-    text = changed(REPORT.read_text(), "B,input,pin,MNb.0:g,gate,nfet_01v8,0.42,6.3e-16,2e-16,3.43e-15,6.3e-15\n", "")
+    text = changed(REPORT.read_text(), "B,input,pin,MNb.0:g,gate,nfet_01v8,0.42,6.3e-16,2e-16,3.43e-15,6.3e-15,\n", "")
     assert bench(project, tmp_path, text) == 1
     assert ("extracted X1 (sky130_fd_pr__nfet_01v8 w=0.42) has its gate on the net, and no sink of the report "
             "names it") in failure(capsys)
 
 
 def test_net_with_resistors_missing_from_the_report_fails(project, tmp_path, capsys, no_ngspice):
-    assert bench(project, tmp_path, changed(REPORT.read_text(), "nst,diffusion,,,,,,,,,\n", "")) == 1
+    assert bench(project, tmp_path, changed(REPORT.read_text(), "nst,diffusion,,,,,,,,,,\n", "")) == 1
     assert "extracted net nst has resistors and the report does not list it" in failure(capsys)
 
 
@@ -427,13 +428,15 @@ def test_missing_report_fails(project, tmp_path, capsys, no_ngspice):
     assert re.search(r"router report .*case_nand2.elmore.csv cannot be read", failure(capsys))
 
 
-HEADER_LINE = "net,role,source,sink,sink_kind,model,width_um,gate_c_f,wire_c_f,load_c_f,elmore_s\n"
+HEADER_LINE = "net,role,source,sink,sink_kind,model,width_um,gate_c_f,wire_c_f,load_c_f,elmore_s,problem\n"
 
 
 @pytest.mark.parametrize("old, new, phrase", [
     (HEADER_LINE, HEADER_LINE.replace("elmore_s", "elmore_ps"), r"case_nand2.elmore.csv:1: header"),
-    (",3.43e-15,5.69e-12\n", ",3.43e-15,5.69e-1x2\n", r"case_nand2.elmore.csv:3: elmore_s '5.69e-1x2' is not a number"),
-    (",3.43e-15,5.69e-12\n", ",3.43e-15\n", r"case_nand2.elmore.csv:3: 10 fields, not 11"),
+    (",3.43e-15,5.69e-12,\n", ",3.43e-15,5.69e-1x2,\n", r"case_nand2.elmore.csv:3: elmore_s '5.69e-1x2' is not a number"),
+    (",3.43e-15,5.69e-12,\n", ",3.43e-15,\n", r"case_nand2.elmore.csv:3: 11 fields, not 12"),
+    (",3.43e-15,5.69e-12,\n", ",3.43e-15,5.69e-12,no contact\n",
+     r"case_nand2.elmore.csv:3: the router could not model net A: no contact"),
     ("A,input,pin,MNa.0:g,", "A,inout,pin,MNa.0:g,", r"case_nand2.elmore.csv:3: unknown role 'inout'"),
     ("MNa.0:d,MPa.0:d,drain,", "MNa.0:d,MPa.0:d,diffusion,", r"case_nand2.elmore.csv:8: unknown sink_kind 'diffusion'"),
     ("MNa.0:d,MPa.0:d,drain,", "MNa.0:d,MPa.0:d,source,", r":8: sink MPa.0:d is of kind drain, not source"),
@@ -584,3 +587,33 @@ def test_real_input_net_against_a_direct_solution(tmp_path):
     direct = direct_moments(wired.deck)
     for node, moment in moments.items():
         assert moment == pytest.approx(direct[node], rel=1e-3), node
+
+
+@pytest.mark.parametrize("order", [(1.331, 0.7505), (0.7505, 1.331)])
+def test_ratio_just_past_the_top_outranks_one_just_inside_the_bottom(order):
+    # by max(r, 1/r) alone 0.7505 (1.3324) would rank above 1.331 and hide the failing sink
+    sinks = [result(order[0], 1.0, sink="MNa.0:g"), result(order[1], 1.0, sink="MPa.0:g"), result(0.01, 0.01)]
+    chosen = elmore.figures("cell", sinks, {"A": order[0], "B": order[1]}, {}, BANDS)
+    assert chosen.ratio == pytest.approx(1.331) and chosen.cap_ratio == pytest.approx(1.331)
+
+
+def test_bands_come_from_the_limits_file(project):
+    assert elmore.read_bands(project / elmore.LIMITS, "case_nand2") == {"ratio": (0.75, 1.33), "cap": (0.75, 1.33)}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", r"0 spec rows judge elmore.case_nand2_ratio"),
+    ('[[spec]]\nfigure = "elmore.case_nand2_ratio"\nmin = 0.75\n', r"has no band about 1"),
+    ('[[spec]]\nfigure = "elmore.case_nand2_ratio"\nmin = 1.1\nmax = 1.33\n', r"has no band about 1"),
+    ("[[spec]\n", r"not TOML"),
+])
+def test_bad_limits_fail(tmp_path, text, message):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(BenchError, match=message):
+        elmore.read_bands(path, "case_nand2")
+
+
+def test_missing_limits_fail(tmp_path):
+    with pytest.raises(BenchError, match="cannot read"):
+        elmore.read_bands(tmp_path / "none.toml", "case_nand2")

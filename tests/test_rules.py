@@ -147,19 +147,35 @@ def test_magic_area_scaled_like_deck(table):
     assert "magic_value" not in table.entry("li.6")
 
 
+# where each kind of Magic statement keeps its value, counted by hand from the tech file's lines
+VALUE_AT = {"resist": 2, "contact": 2, "defaultareacap": 3, "defaultperimeter": 3, "defaultsidewall": 3,
+            "defaultoverlap": 5, "defaultsideoverlap": 5, "sidehalo": 1}
+
+
 def test_parasitics(table, pdk_root):
-    expected = {key: unit for key, _, _, unit in rules.PARASITICS}
+    expected = {key: unit for key, _, _, unit, *_ in rules.PARASITICS}
     assert set(table.parasitics) == set(expected)
     for key, unit in expected.items():
         entry = table.parasitics[key]
         assert entry["unit"] == unit
         line = kit_line(pdk_root, entry["source"]).split()
         assert line == entry["statement"].split()
-        raw = Decimal(line[2] if line[0] in ("resist", "contact") else line[3])
+        if key.endswith("_offset"):
+            raw = Decimal(line[4]) if len(line) > 4 else Decimal(0)
+        else:
+            raw = Decimal(line[VALUE_AT[line[0]]])
         if line[0] in ("resist", "contact"):
             raw /= 1000
         assert table.parasitic(key) == float(raw)
-        assert table.parasitic(key) > 0
+        assert table.parasitic(key) > 0 or key == "poly.sidewall_offset"
+
+
+def test_overlap_parasitics_name_both_layers(table):
+    assert table.parasitic("met1.over_li1_cap") == 114.2
+    assert table.parasitics["met1.over_li1_cap"]["layers"] == ["met1", "li1"]
+    assert table.parasitic("li1.sidewall_offset") == 0.14
+    assert table.parasitic("poly.sidewall_offset") == 0.0
+    assert table.parasitic("extract.sidehalo") == 8.0
 
 
 # Disagreement between the two files
@@ -263,6 +279,13 @@ def test_garbled_tech(case, error):
 def test_garbled_tech_through_read_kit(pdk_root):
     with pytest.raises(rules.RuleError, match=r"magic_bad_value\.tech line 45"):
         rules.read_kit(pdk_root, tech=CASES / "magic_bad_value.tech")
+
+
+def test_missing_magic_overlap(pdk_root, tmp_path):
+    tech = tech_copy(pdk_root, tmp_path, lambda text: text.replace(
+        " defaultoverlap     allm1 metal1 allli locali 114.20\n", "\n"))
+    with pytest.raises(rules.RuleError, match="no 'defaultoverlap' statement covers metal1 over locali"):
+        rules.read_kit(pdk_root, tech=tech)
 
 
 def test_missing_magic_parasitic(pdk_root, tmp_path):

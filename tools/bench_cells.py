@@ -58,10 +58,11 @@ def main(argv=None) -> int:
     with tempfile.TemporaryDirectory(prefix="bench_cells.") as folder:
         for cell in options.cells:
             try:
-                source = ROOT / "build" / "strength.json"
-                if not source.is_file():
-                    raise BenchError(f"{source} is missing: run make strength")
-                shutil.copy(source, Path(folder) / "strength.json")
+                for name, target in (("strength.json", "strength"), ("gate_capacitance.json", "gate-capacitance")):
+                    source = ROOT / "build" / name
+                    if not source.is_file():
+                        raise BenchError(f"{source} is missing: run make {target}")
+                    shutil.copy(source, Path(folder) / name)
                 rows.append(bench(cell, options.core, Path(folder), options.python))
             except BenchError as error:
                 print(f"bench_cells: {error}", file=sys.stderr)

@@ -1,0 +1,261 @@
+"""The router's Elmore report: the RC network of a drawn net, the capacitance model and the CSV."""
+
+import csv
+import math
+import shutil
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import pytest
+
+from sameheightsynth import cli, elmore, rules
+from sameheightsynth.devices import Drawing, Shape
+from sameheightsynth.folder import Finger
+from sameheightsynth.geometry import Rect
+from sameheightsynth.netlist import Device, Subckt, read_cell
+from sameheightsynth.router import Access
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = ("sa_xor2_1", "sa_xnor2_1", "sa_eq2_1", "sa_cmpgt_1")
+GATE = {"nfet_01v8": 1.2572e-15, "pfet_01v8_hvt": 1.0030e-15}
+
+
+@pytest.fixture(scope="module")
+def parasitics():
+    return elmore.Parasitics.from_rules(rules.load())
+
+
+@dataclass
+class Tech:
+    pad_centre_y: int = 1160
+    licon: int = 170
+
+
+@dataclass
+class FakeCell:
+    name: str
+    subckt: Subckt
+    drawing: Drawing
+    access: list
+    tech: Tech = field(default_factory=Tech)
+
+    @property
+    def shapes(self):
+        return self.drawing.shapes
+
+
+# A two-segment input net: li1 from the pin at x 85 to a poly contact at x 2085, then poly down to
+# the middle of one nfet channel.
+LI = Rect(0, 1075, 2170, 1245)
+POLY = Rect(2010, 105, 2160, 1295)
+CHANNEL = Rect(2010, 235, 2160, 655)
+LICON = Rect(2000, 1075, 2170, 1245)
+
+
+def two_segment_cell():
+    finger = Finger("MN1", 0, "nfet", "A", "Y", "VGND", "VNB", 420, 150)
+    device = Device("MN1", "nfet_01v8", "nfet", "Y", "A", "VGND", "VNB", 0.42, 0.15)
+    subckt = Subckt("two_segment", ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], {"A": "I", "Y": "O"}, [device])
+    drawing = Drawing("two_segment", 2300)
+    drawing.shapes = [Shape("li1", LI, "A"), Shape("poly", POLY, "A"), Shape("licon1", LICON, "A")]
+    drawing.fingers = [(finger, CHANNEL)]
+    return FakeCell("two_segment", subckt, drawing, [Access("A", 85, 1160)])
+
+
+def by_hand(li_c, poly_c, sheet_li=12.8, sheet_poly=48.2, contact=152.0):
+    """First moment at the gate: each resistor times all the capacitance beyond it."""
+    r_li = sheet_li * 2000 / 170
+    r_poly = sheet_poly * (1160 - 445) / 150
+    c_li_far = li_c * (1000 + 85) / 2170
+    # the poly column shares its capacitance by the length on each side of the midpoint of its points
+    middle = (1160 + 445) / 2
+    c_poly_top = poly_c * (1295 - middle) / 1190
+    c_poly_gate = poly_c * (middle - 105) / 1190
+    c_gate = GATE["nfet_01v8"] * 0.42
+    beyond_li = c_li_far + c_poly_top + c_poly_gate + c_gate
+    return r_li * beyond_li + contact * (c_poly_top + c_poly_gate + c_gate) + r_poly * (c_poly_gate + c_gate)
+
+
+def test_two_segment_net_by_hand(parasitics):
+    caps = {("A", "li1"): 0.3e-15, ("A", "poly"): 0.2e-15}
+    delay = elmore.net_delay(two_segment_cell(), "A", "input", parasitics, GATE, caps)
+    (sink,) = delay.sinks
+    assert (delay.source, sink.name, sink.kind) == ("pin", "MN1.0:g", "gate")
+    hand = by_hand(0.3e-15, 0.2e-15)
+    assert sink.elmore == pytest.approx(hand, rel=1e-9)
+    # 150.59 ohm of li1 x 0.878 fF, 152 ohm of contact x 0.728 fF and 229.75 ohm of poly x 0.645 fF
+    assert hand == pytest.approx(0.3911e-12, rel=1e-3)
+    assert delay.wire_c == pytest.approx(0.5e-15)
+    assert delay.load_c == pytest.approx(0.5e-15 + GATE["nfet_01v8"] * 0.42)
+
+
+def test_two_segment_net_catches_twice_the_resistance_or_capacitance(parasitics):
+    caps = {("A", "li1"): 0.3e-15, ("A", "poly"): 0.2e-15}
+    (sink,) = elmore.net_delay(two_segment_cell(), "A", "input", parasitics, GATE, caps).sinks
+    doubled_r = by_hand(0.3e-15, 0.2e-15, sheet_li=25.6, sheet_poly=96.4, contact=304.0)
+    doubled_gates = {model: 2 * value for model, value in GATE.items()}
+    doubled_wires = {key: 2 * value for key, value in caps.items()}
+    doubled_c = elmore.net_delay(two_segment_cell(), "A", "input", parasitics, doubled_gates,
+                                 doubled_wires).sinks[0].elmore
+    assert doubled_r / sink.elmore == pytest.approx(2.0, rel=1e-6)
+    assert doubled_c / sink.elmore == pytest.approx(2.0, rel=1e-6)
+
+
+def test_swapped_source_and_sink_differs():
+    network = elmore.Network()
+    network.resistor("pin", "end", 1000.0)
+    network.capacitor("pin", 0.1e-15)
+    network.capacitor("end", 2e-15)
+    forward = network.moments("pin")["end"]
+    backward = network.moments("end")["pin"]
+    assert forward == pytest.approx(2e-12)
+    assert backward == pytest.approx(0.1e-12)
+
+
+def test_network_off_the_source_fails():
+    network = elmore.Network()
+    network.resistor("a", "b", 10.0)
+    network.capacitor("c", 1e-15)
+    with pytest.raises(elmore.ElmoreError, match="no path from the source"):
+        network.moments("a")
+
+
+def test_overlapping_rectangles_are_not_parallel_resistors(parasitics):
+    cell = two_segment_cell()
+    # the li1 drawn as two rectangles overlapping by half, as the router's wire steps do
+    cell.drawing.shapes[0:1] = [Shape("li1", Rect(0, 1075, 1600, 1245), "A"), Shape("li1", Rect(800, 1075, 2170, 1245), "A")]
+    caps = {("A", "li1"): 0.3e-15, ("A", "poly"): 0.2e-15}
+    (sink,) = elmore.net_delay(cell, "A", "input", parasitics, GATE, caps).sinks
+    assert sink.elmore == pytest.approx(by_hand(0.3e-15, 0.2e-15), rel=0.02)
+
+
+def test_port_without_access_point_fails(parasitics):
+    cell = two_segment_cell()
+    cell.access = []
+    with pytest.raises(elmore.ElmoreError, match="port A has no access point"):
+        elmore.net_delay(cell, "A", "input", parasitics, GATE, {})
+
+
+def test_unknown_gate_model_fails(parasitics):
+    with pytest.raises(elmore.ElmoreError, match="no gate capacitance for nfet_01v8"):
+        elmore.net_delay(two_segment_cell(), "A", "input", parasitics, {"pfet_01v8_hvt": 1e-15}, {})
+
+
+def test_stray_metal_fails(parasitics):
+    cell = two_segment_cell()
+    cell.drawing.shapes.append(Shape("li1", Rect(5000, 0, 5170, 400), "A"))
+    with pytest.raises(elmore.ElmoreError, match="joins nothing"):
+        elmore.net_delay(cell, "A", "input", parasitics, GATE, {("A", "li1"): 1e-15})
+
+
+def test_net_that_cannot_be_modelled_is_written_with_its_reason(parasitics):
+    # the output Y has no metal at all, as in a broken layout that LVS must still see
+    delays = elmore.report(two_segment_cell(), parasitics, GATE)
+    rows = list(csv.DictReader(elmore.csv_text(delays).splitlines()))
+    assert [(row["net"], row["problem"]) for row in rows] == [
+        ("A", ""), ("Y", "two_segment: port Y has no access point")]
+
+
+def test_missing_parasitic_fails(tmp_path):
+    table = (ROOT / "rules/sky130.toml").read_text()
+    start = table.index('[parasitic."li1.sidewall_cap"]')
+    end = table.index("[parasitic.", start + 10)
+    path = tmp_path / "rules.toml"
+    path.write_text(table[:start] + table[end:])
+    with pytest.raises(KeyError, match="li1.sidewall_cap"):
+        elmore.Parasitics.from_rules(rules.load(path))
+
+
+# capacitance model
+
+def lone_cell(shapes):
+    subckt = Subckt("lone", ["VGND", "VNB", "VPB", "VPWR"], {}, [])
+    drawing = Drawing("lone", 20000)
+    drawing.shapes = shapes
+    return FakeCell("lone", subckt, drawing, [])
+
+
+def fraction(per_length_af, distance_um):
+    return 0.6366 * math.atan(0.02 * per_length_af * distance_um)
+
+
+def test_lone_wire_sees_only_the_substrate(parasitics):
+    caps = elmore.capacitances(lone_cell([Shape("li1", Rect(0, 0, 4000, 170), "a")]), parasitics)
+    hand = (36.99 * 4.0 * 0.17 + 40.7 * 2 * (4.0 + 0.17) * fraction(40.7, 8.0)) * 1e-18
+    assert caps[("a", "li1")] == pytest.approx(hand, rel=1e-3)
+
+
+def test_parallel_wires_couple_by_their_spacing(parasitics):
+    spacing = 0.2
+    shapes = [Shape("li1", Rect(0, 0, 4000, 170), "a"), Shape("li1", Rect(0, 370, 4000, 540), "b")]
+    caps = elmore.capacitances(lone_cell(shapes), parasitics)
+    area = 36.99 * 4.0 * 0.17
+    outer = 40.7 * (4.0 + 2 * 0.17) * fraction(40.7, 8.0)
+    facing = 40.7 * 4.0 * fraction(40.7, spacing)
+    sidewall = 25.5 * 4.0 / (spacing + 0.14)
+    hand = (area + outer + facing + sidewall) * 1e-18
+    assert caps[("a", "li1")] == pytest.approx(hand, rel=1e-3)
+    assert caps[("b", "li1")] == pytest.approx(hand, rel=1e-3)
+
+
+def test_nearer_neighbour_couples_more(parasitics):
+    near = elmore.capacitances(lone_cell([Shape("li1", Rect(0, 0, 4000, 170), "a"),
+                                          Shape("li1", Rect(0, 340, 4000, 510), "b")]), parasitics)
+    far = elmore.capacitances(lone_cell([Shape("li1", Rect(0, 0, 4000, 170), "b"),
+                                         Shape("li1", Rect(0, 1170, 4000, 1340), "a")]), parasitics)
+    assert near[("a", "li1")] > far[("a", "li1")] * 1.2
+
+
+def test_wire_over_poly_takes_the_overlap(parasitics):
+    # li1 wholly over a wider poly plate of another net
+    shapes = [Shape("li1", Rect(1000, 1000, 3000, 1170), "a"), Shape("poly", Rect(0, 0, 4000, 2170), "b")]
+    caps = elmore.capacitances(lone_cell(shapes), parasitics)
+    area = 94.16 * 2.0 * 0.17
+    edges = [(2.0, 1.0), (2.0, 1.0), (0.17, 1.0), (0.17, 1.0)]
+    fringe = 0.0
+    for length, to_edge in edges:
+        fringe += 51.85 * length * fraction(51.85, to_edge)
+        fringe += 40.7 * length * max(fraction(40.7, 8.0) - fraction(40.7, to_edge), 0.0)
+    assert caps[("a", "li1")] == pytest.approx((area + fringe) * 1e-18, rel=1e-3)
+    coupled = 94.16 * 2.0 * 0.17 + sum(51.85 * length * fraction(51.85, to_edge) for length, to_edge in edges)
+    poly_alone = 106.13 * 4.0 * 2.17 + 55.27 * 2 * (4.0 + 2.17) * fraction(55.27, 8.0)
+    assert caps[("b", "poly")] == pytest.approx((poly_alone + coupled) * 1e-18, rel=1e-3)
+
+
+# the report of the built cells
+
+def report_rows(cell):
+    path = ROOT / "build/reports" / f"{cell}.elmore.csv"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing (`make library` builds it before the tests)", pytrace=False)
+    with path.open() as handle:
+        return list(csv.DictReader(handle))
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_report_lists_every_net_and_gate(cell):
+    rows = report_rows(cell)
+    subckt = read_cell(ROOT / "cells" / f"{cell}.cdl")
+    nets = {row["net"] for row in rows}
+    assert nets == subckt.nets() - {"VGND", "VNB", "VPB", "VPWR"}
+    for device in subckt.devices:
+        gates = [row for row in rows if row["sink"] == f"{device.name}.0:g"]
+        assert len(gates) == 1 and gates[0]["net"] == device.gate
+    for row in rows:
+        if row["role"] == "diffusion":
+            assert row["elmore_s"] == ""
+            continue
+        assert float(row["elmore_s"]) > 0 or row["sink_kind"] != "gate"
+        assert float(row["load_c_f"]) >= float(row["wire_c_f"]) > 0
+        assert (row["source"] == "pin") == (row["role"] == "input")
+
+
+def test_build_stops_without_gate_capacitance(tmp_path, capsys):
+    strength = ROOT / "build/strength.json"
+    if not strength.is_file():
+        pytest.fail(f"{strength} is missing (`make library` builds it before the tests)", pytrace=False)
+    shutil.copy(strength, tmp_path / "strength.json")
+    assert cli.main(["build", str(ROOT / "cells" / "sa_xor2_1.cdl"), "--out", str(tmp_path)]) == 1
+    error = capsys.readouterr().err
+    assert "gate_capacitance.json: cannot read" in error and "run make gate-capacitance" in error
+    assert not (tmp_path / "gds").exists()
