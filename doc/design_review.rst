@@ -5,8 +5,10 @@ This table holds the concrete cases that break the plan, with what was done abou
 Findings 1 to 12 come from the design review of the first plan. Findings 13 to 16 turned up
 while the first two cells went through sign-off, and 17 and 18 come from a second reading of
 the plan. Findings 19 to 23 come from the design review of the characteriser, block and study
-plans, 24 to 28 turned up while the sizer and the other two central cells were built, and 29
-onwards while the characteriser was built. Each row names the test or run that covers it, or
+plans, 24 to 28 turned up while the sizer and the other two central cells were built, 29 to 33
+while the characteriser and the routed block were built, and 39 onwards while the router's
+Elmore report and its bench were built (34 to 38 are kept for the findings of the design review
+of the sleep-state, study and datasheet plans). Each row names the test or run that covers it, or
 says that the part is not built yet. "make check" is the test command of the README; the sign-off runs are
 ``signoff run signoff/cells.toml`` inside it.
 
@@ -60,9 +62,13 @@ says that the part is not built yet. "make check" is the test command of the REA
    * - 6
      - Elmore bench without gate capacitance: net A reads about 10 times the extraction.
      - high
-     - Not built yet. The bench will carry gate capacitance on both sides and report wiring
-       capacitance separately (see also 18).
-     - Listed in signoff/pending (cells:spec:elmore_*, library:study:elmore).
+     - Both sides carry the gate capacitance (the router's report and benches/elmore.py at the
+       extracted gate nodes), wiring capacitance is its own figure, the ratio is taken only on
+       sinks of 0.1 ps or more and an absolute bound holds below, and an output net is driven
+       from its diffusion terminal nearest the pin.
+     - The elmore rows of signoff's spec check; ``tests/test_elmore.py`` (a two-segment net worked
+       out by hand, twice the R and twice the C); ``tests/test_elmore_bench.py`` (a net with no
+       extracted resistor, a swapped source and sink, twice the wire R).
    * - 7
      - ngspice's default gmin adds about 1.8 pA per reverse-biased junction, as large as a cell's
        leakage at tt.
@@ -145,9 +151,12 @@ says that the part is not built yet. "make check" is the test command of the REA
      - An Elmore bench that takes the router's gate capacitance cancels an error in it: a doubled
        value doubles both sides.
      - high
-     - Not built yet. The bench will take gate capacitance per um of width from ngspice on the
-       kit's nfet_01v8 and pfet_01v8_hvt (charge over swing), never from the router.
-     - Listed in signoff/pending (library:study:elmore).
+     - sameheightsynth/gate_capacitance.py measures the gate capacitance per um of width of both
+       devices by charge over swing and checks it against a small-signal sweep (1.2572 and
+       1.0030 fF/um). The bench reads build/gate_capacitance.json itself and never the report's
+       gate column.
+     - ``tests/test_gate_capacitance.py`` (both methods, bounds worked out from the model cards);
+       ``tests/test_elmore_bench.py`` (the bench's decks take the file's figures).
    * - 19
      - ABC's mapper stops with "Cannot find inverter gate in the library" when every kit logic
        cell but ties, buffers and one OR gate is dont_use, and none of our cells has one input.
@@ -184,9 +193,11 @@ says that the part is not built yet. "make check" is the test command of the REA
      - The extraction holds resistors and capacitance on the uncontacted stack nodes, which the
        router never draws, so an Elmore bench that reads every extracted net fails.
      - medium
-     - Not built yet. The bench compares only the nets the router wired and bounds the
-       diffusion-only nets apart.
-     - Listed in signoff/pending (library:study:elmore).
+     - The report lists a diffusion-only net by name with no figure. The bench compares only
+       the wired nets, and puts the largest moment of each diffusion-only net into the
+       small-error figure against the router's 0 (under 0.002 ps on every central cell).
+     - ``tests/test_elmore_bench.py`` (the diffusion net of its case cell, and an extracted net
+       with resistors that the report leaves out, which fails).
    * - 24
      - The flat router could not route sa_eq2_1 or sa_cmpgt_1 in one piece. Their knots are local
        (a stage output whose contacts flank another net's pad at the cell end, as X and inor in
@@ -286,3 +297,55 @@ says that the part is not built yet. "make check" is the test command of the REA
      - The LEF lists every mcon, under its pin where the net is a port and under OBS otherwise,
        as the platform's LEF of the kit's cells does.
      - signoff's routed check (DRC of the block).
+   * - 39
+     - The router draws a wire as overlapping rectangles, one per grid step. Taken one by one as
+       resistors they act in parallel wherever they overlap, and the li1 from the driving contact
+       of X in sa_xor2_1 to its pin came out at about 33 ohm against about 160 ohm in the
+       extraction.
+     - high
+     - Each layer of a net is merged and cut into rectangles that do not overlap before the
+       resistors are laid.
+     - ``tests/test_elmore.py`` (a wire drawn as two overlapping rectangles gives the hand
+       figure of one).
+   * - 40
+     - Area and perimeter capacitance to the substrate alone gave 0.57 to 0.69 of the extracted
+       wiring capacitance of sa_xor2_1's nets. Coupling to the neighbours is most of it: in the
+       extraction net A couples 332 aF to inor, 207 aF to X and 197 aF to B, against 164 aF to
+       the substrate.
+     - high
+     - The rule table carries Magic's default overlap, sidewall and fringe rules of the kit's
+       tech file, and the router counts them as Magic does: the nearest conductor beneath an
+       area, coupling to a neighbour by sidewall, and each edge's fringe spread by the distance
+       to its nearest neighbour. The router's wiring capacitance is now 0.84 to 0.97 of the
+       extraction's on every wired net of the four central cells.
+     - ``tests/test_elmore.py`` (a lone wire, two parallel wires and a wire over poly worked out
+       by hand); ``tests/test_rules.py``; the elmore_cap rows of signoff's spec check.
+   * - 41
+     - A layout that the Elmore model cannot read stopped the cell build. The planted shared
+       diffusion leaves a finger that reaches its net through no contact, so the fault's build
+       failed before the GDS was written, and the LVS fault would have been a crash.
+     - high
+     - Such a net is written to the report with its reason in a problem column, the cell's views
+       are written as usual, and the bench fails on the row.
+     - ``tests/test_elmore.py`` (a port with no metal), ``tests/test_elmore_bench.py`` (a row with
+       a problem fails), and the placer_shared_diffusion fault in signoff's run.
+   * - 42
+     - The bench's pick of the ratio farthest from 1 by max(r, 1/r) ranks 0.7505 (inside) above
+       1.331 (outside), so a failing sink could be hidden behind a passing one.
+     - medium
+     - The distance is taken against the band of the spec row, which the bench reads from the
+       locked limits file.
+     - ``tests/test_elmore_bench.py`` (1.331 and 0.7505 in both orders, and missing or garbled
+       limits).
+   * - 43
+     - The extracted net that the Elmore bench simulates keeps nodes only at device terminals,
+       contacts and branches, and carries each net's capacitance in four equal parts at a few of
+       those nodes. Where wire capacitance dominates, the ngspice moment then differs from the
+       router's distributed one by up to about two times (paoi of sa_xor2_1 reads 0.40 ps in the
+       extraction against the router's 0.20 ps over the same 1.2 kOhm between its contacts).
+     - medium
+     - None in the router: its resistance agrees with the extraction within 2% on the input
+       nets, and lumping its capacitance the same way would only copy the extraction's
+       approximation. The Elmore rows that miss stay listed in signoff/pending with their
+       figures.
+     - The elmore rows of signoff's spec check (listed misses).

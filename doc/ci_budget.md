@@ -79,6 +79,14 @@ ran its own ngspice decks (tests/test_standin_eq2.py, 36 tests) is gone. On that
 shared development machine rather than a CI run, pytest held 813 tests and took 95 s, and
 `signoff run signoff/cells.toml` took 68 s (logic and arcs 24 s each, the four faults 38 s).
 
+## The Elmore report and bench
+
+Commit db8fe4b added the router's Elmore report and its bench. On the development machine, not in
+a CI run, the report added 0.3 s (sa_xor2_1) to 1.7 s (sa_cmpgt_1) to a cell's build,
+`make gate-capacitance` took 8.7 s (one ngspice run, mostly the model library's load), and the
+elmore bench took 4.9 s for the four central cells on one core. signoff's spec check, with the
+leakage bench at both corners and the elmore bench once, took 11 s.
+
 ## Build time of each cell on one core
 
 `make bench-cells` builds each listed cell alone with `taskset` on one core. On the code of

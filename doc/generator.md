@@ -117,6 +117,95 @@ The LEF gives ANTENNAGATEAREA on each input (the drawn channel area of its gates
 ANTENNADIFFAREA on each output (the drawn source and drain area on it), so the block router can
 protect our gates.
 
+## Elmore delay of the wired nets
+
+Once a cell is routed, sameheightsynth/elmore.py turns every net that the router wired into an
+RC network and writes build/reports/CELL.elmore.csv: for each sink the net's wiring
+capacitance, its total load and the Elmore delay from the source. The source is the pin of an
+input, the driving diffusion terminal nearest the pin of an output, and for an internal net the
+driving terminal nearest its poly contacts. Every gate, every other diffusion terminal and the
+pin of an output are sinks. A stack node that no contact reaches (pnor and naoi of sa_xor2_1)
+is listed by name with no figure. A net that the model cannot read, such as a finger that
+reaches its net through no contact, is written with its reason in the problem column, and the
+cell's views are still written so that LVS judges the layout.
+
+The resistors come from the merged metal of each layer, cut into rectangles that do not
+overlap, since the router's overlapping wire steps would otherwise act as resistors in
+parallel. Each rectangle is a chain along its long side between the points on it (cuts, the pin,
+the middle of each channel under its poly and the joins to its neighbours), at the sheet
+resistance of the layer. Each cut adds its contact resistance, and a diffusion terminal sits at
+the gate edge, fed across the finger from the nearest contact of its island, which is where
+Magic's extraction puts it. All values are in rules/sky130.toml, read from the kit's Magic tech
+file:
+
+| Item | Value |
+|---|---|
+| li1, met1, poly sheet | 12.8, 0.125, 48.2 ohm/sq |
+| ndiff, pdiff sheet | 120, 197 ohm/sq |
+| mcon, poly licon, ndiff licon, pdiff licon | 9.3, 152, 185, 585 ohm each |
+| Gate capacitance (build/gate_capacitance.json, tt, L = 0.15 um) | nfet_01v8 1.2572 fF/um, pfet_01v8_hvt 1.0030 fF/um |
+
+The capacitance follows Magic's default rules of the same tech file: each area over the
+nearest conductor beneath it or over the substrate, the metal of other nets above it, sidewall
+coupling to the nearest shape of the layer (25.5 aF um / (s + 0.14 um) for li1, half counted from
+each edge) and each edge's fringe, spread over the distance d from the edge as
+0.6366 atan(0.02 c d) up to the 8 um halo, so that a near neighbour or a conductor beneath takes
+its share from the substrate. Area and perimeter alone gave 0.57 to 0.69 of the extracted wiring
+capacitance, because most of it is coupling: net A of sa_xor2_1 couples 332 aF to inor, 207 aF to
+X and 197 aF to B in the extraction, against 164 aF to the substrate. The Elmore delay at each node
+is the first moment of the step response, G m = C 1 with the source held, which on a tree is the
+usual sum of each resistance times the capacitance beyond it. A cell's report takes 0.3 s
+(sa_xor2_1) to 1.7 s (sa_cmpgt_1).
+
+tests/test_elmore.py works one two-segment input net out by hand: li1 from the pin at x 0.085 um
+to a poly contact 2 um away (150.59 ohm), the contact (152 ohm) and 0.715 um of poly to the middle
+of a 0.42 um nfet channel (229.75 ohm), with 0.3 fF of li1, 0.2 fF of poly and 0.528 fF of gate.
+Each resistance times the capacitance beyond it gives 132.2 + 110.7 + 148.2 = 391.1 fs, which
+the report gives to 1e-9, and twice the resistance or twice the capacitance doubles it.
+
+### Against the extraction
+
+benches/elmore.py is the [[bench]] elmore of signoff/cells.toml, run once since no device corner
+moves wire R and C. For each wired net it reads the extracted resistors and capacitors out of the
+netlist that `signoff extract` writes, puts the measured gate capacitance at the extracted gate
+nodes, drives the source with a step and has ngspice integrate v(source) - v(sink), the first
+moment, at every sink. It took 4.9 s for the four central cells on one core. The figures come
+from `signoff run signoff/cells.toml --only spec` on the build of commit db8fe4b:
+
+| Cell | Ratio (farthest from 1) | Wiring capacitance ratio | Small-net error |
+|---|---|---|---|
+| sa_xor2_1 | 0.50 (paoi) | 0.84 (B) | 0.0009 ps |
+| sa_xnor2_1 | 1.73 (Y) | 0.89 (A) | 0.0044 ps |
+| sa_eq2_1 | 0.48 (paoi1) | 0.85 (A0) | 0.142 ps (paoi0) |
+| sa_cmpgt_1 | 0.44 (EQ_out) | 0.86 (B) | 0.0498 ps |
+
+The largest nets of each cell, at the sink with the largest ngspice moment:
+
+| Cell | Net | Sink | Router (ps) | ngspice (ps) | Ratio |
+|---|---|---|---|---|---|
+| sa_xor2_1 | inor | MPaoic.0:g | 1.262 | 1.273 | 0.99 |
+| sa_xor2_1 | B | MPaoib.0:g | 1.022 | 1.094 | 0.93 |
+| sa_xnor2_1 | inand | MPoaic.0:g | 2.555 | 2.796 | 0.91 |
+| sa_xnor2_1 | A | MPoaia.0:g | 1.015 | 0.787 | 1.29 |
+| sa_eq2_1 | x0 | MPeq0.0:g | 1.547 | 1.557 | 0.99 |
+| sa_eq2_1 | x1 | MPeq1.0:g | 1.551 | 1.524 | 1.02 |
+| sa_cmpgt_1 | x | MPeqx.0:g | 2.541 | 2.382 | 1.07 |
+| sa_cmpgt_1 | eqb | MPeqe.0:g | 1.741 | 1.635 | 1.06 |
+
+The resistance and the total capacitance agree: the router's resistance from pin A of
+sa_cmpgt_1 to each of its six gates lies within 1% of the extracted network's (372 against
+372 ohm to MNaoia, 467 against 469 ohm to MPgta), and every wired net's capacitance is 0.84 to
+0.97 of the extraction's. The ratio rows miss on nets where wire capacitance dominates, because
+of where the extraction puts it. The extracted net keeps nodes only at device terminals, contacts
+and branches, and carries each net's capacitance in four equal parts at a few of them. On Y of
+sa_xnor2_1 half of it sits on the diffusion side of the 585 ohm pfet contact that drives the net,
+and none at the pin, so the pin reads 0.14 ps where the router, with the route's capacitance on
+the route, gives 0.24 ps. On paoi of sa_xor2_1 the two contacts are 1.2 kOhm apart with no node
+between them, so the route's capacitance sits at one end behind the whole resistance (0.40 ps),
+where the router's distributed line gives about half (0.20 ps). Copying that lumping into the
+router would only copy the approximation, so the five rows that miss are listed in
+signoff/pending with their figures (design review 43).
+
 ## What the tests hold
 
 | Test | What it holds |
@@ -129,6 +218,7 @@ protect our gates.
 | tests/test_sizer.py | the 3 and 5.33 split, the stack rule on a NAND3 and a NOR2, the beta limit, the band rounding, a missing or garbled strength.json, the strength check and its reciprocal, every CDL width against the sizer's |
 | tests/test_versus_kit.py | the delay, energy and leakage bench's parsing and picks, on ngspice output excerpts, and one real leakage run |
 | tests/test_bench_cells.py | the one-core build benchmark's reading of the layout report |
+| tests/test_elmore.py, tests/test_elmore_bench.py | the Elmore report (a two-segment net by hand, the capacitance rules on lone and paired wires, a net it cannot read) and its bench (hand-worked moments, each limit, the picks in both orders, twice the R, a swapped source and sink, every bad input) |
 | tests/test_rules.py, tests/test_template.py | the committed tables equal a fresh read of the kit |
 
 The figures of each cell (width, placements tried, rip-ups, build time) are printed by
