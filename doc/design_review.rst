@@ -344,8 +344,9 @@ says that the part is not built yet. "make check" is the test command of the REA
        router's distributed one by up to about two times (paoi of sa_xor2_1 reads 0.40 ps in the
        extraction against the router's 0.20 ps over the same 1.2 kOhm between its contacts).
      - medium
-     - None in the router: its resistance agrees with the extraction within 2% on the input
-       nets, and lumping its capacitance the same way would only copy the extraction's
-       approximation. The Elmore rows that miss stay listed in signoff/pending with their
+     - None in the router: from pin to gate its resistance is 0.99 to 1.06 of the extracted
+       network's at 46 of the 48 gates of the input nets (1.18 and 1.21 at two gates of A of
+       sa_xnor2_1), its wiring capacitance 0.84 to 0.97 of the extraction's, and lumping its
+       capacitance the same way would only copy the extraction's approximation. The Elmore rows that miss stay listed in signoff/pending with their
        figures.
      - The elmore rows of signoff's spec check (listed misses).

@@ -192,10 +192,11 @@ The largest nets of each cell, at the sink with the largest ngspice moment:
 | sa_cmpgt_1 | x | MPeqx.0:g | 2.541 | 2.382 | 1.07 |
 | sa_cmpgt_1 | eqb | MPeqe.0:g | 1.741 | 1.635 | 1.06 |
 
-The resistance and the total capacitance agree: the router's resistance from pin A of
-sa_cmpgt_1 to each of its six gates lies within 1% of the extracted network's (372 against
-372 ohm to MNaoia, 467 against 469 ohm to MPgta), and every wired net's capacitance is 0.84 to
-0.97 of the extraction's. The ratio rows miss on nets where wire capacitance dominates, because
+The resistance and the total capacitance agree. From pin to gate the router's resistance is
+0.99 to 1.06 of the extracted network's at 46 of the 48 gates of the input nets (372 against
+372 ohm from pin A of sa_cmpgt_1 to MNaoia, 467 against 469 ohm to MPgta), and 1.18 and 1.21 at
+the two OAI21 gates of A of sa_xnor2_1, and every wired net's capacitance is 0.84 to 0.97 of the
+extraction's. The ratio rows miss on nets where wire capacitance dominates, because
 of where the extraction puts it. The extracted net keeps nodes only at device terminals, contacts
 and branches, and carries each net's capacitance in four equal parts at a few of them. On Y of
 sa_xnor2_1 half of it sits on the diffusion side of the 585 ohm pfet contact that drives the net,
