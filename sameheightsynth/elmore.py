@@ -166,20 +166,8 @@ class Network:
 
 # geometry
 
-def inside(rect, x, y) -> bool:
-    return rect.x0 <= x <= rect.x1 and rect.y0 <= y <= rect.y1
-
-
 def centre(rect) -> tuple:
     return ((rect.x0 + rect.x1) // 2, (rect.y0 + rect.y1) // 2)
-
-
-def touching(a, b):
-    """The closed overlap of two rectangles, or None."""
-    x0, y0, x1, y1 = max(a.x0, b.x0), max(a.y0, b.y0), min(a.x1, b.x1), min(a.y1, b.y1)
-    if x0 > x1 or y0 > y1:
-        return None
-    return Rect(x0, y0, x1, y1)
 
 
 def region(rects) -> kdb.Region:
@@ -189,7 +177,8 @@ def region(rects) -> kdb.Region:
     return result.merged()
 
 
-def pieces(rects) -> list:
+def slabs(rects) -> list:
+    """The merged shapes cut into horizontal slabs that do not overlap."""
     found = []
     for piece in region(rects).decompose_trapezoids_to_region().each():
         box = piece.bbox()
@@ -197,25 +186,95 @@ def pieces(rects) -> list:
     return sorted(found)
 
 
-def lay_rect(network, layer, rect, points, sheet, farads):
-    """A rectangle as a chain of resistors through its points along its long side, with its
-    capacitance shared out by the length that each point stands for."""
-    along_x = rect.width >= rect.height
-    span = (rect.x0, rect.x1) if along_x else (rect.y0, rect.y1)
-    across = rect.height if along_x else rect.width
-    ordered = sorted(set(points), key=lambda point: (point[0] if along_x else point[1], point))
-    if not ordered:
-        return False
-    positions = [point[0] if along_x else point[1] for point in ordered]
-    for (a, b), (p, q) in zip(zip(ordered, ordered[1:]), zip(positions, positions[1:])):
-        network.resistor((layer, *a), (layer, *b), sheet * (q - p) / across)
-    length = span[1] - span[0]
-    for i, point in enumerate(ordered):
-        low = span[0] if i == 0 else (positions[i - 1] + positions[i]) / 2
-        high = span[1] if i == len(ordered) - 1 else (positions[i] + positions[i + 1]) / 2
-        share = (high - low) / length if length else 1.0 / len(ordered)
-        network.capacitor((layer, *point), farads * share)
-    return True
+def lay_slabs(network, layer, rects, marks, sheet, farads):
+    """Poly as Magic's extraction takes it: slabs of columns and bars, each a chain of resistors
+    through the points on it (the marks and the joins to its neighbours) in order along its long
+    side, sheet x (dx / height + dy / width) between neighbours, with the capacitance shared out
+    by area and along each slab by the length that each point stands for."""
+    pieces = slabs(rects)
+    points = [[mark for mark in marks if piece.x0 <= mark[0] <= piece.x1 and piece.y0 <= mark[1] <= piece.y1]
+              for piece in pieces]
+    for i, piece in enumerate(pieces):
+        for j in range(i + 1, len(pieces)):
+            other = pieces[j]
+            x0, y0 = max(piece.x0, other.x0), max(piece.y0, other.y0)
+            x1, y1 = min(piece.x1, other.x1), min(piece.y1, other.y1)
+            if x0 <= x1 and y0 <= y1:
+                join = ((x0 + x1) // 2, (y0 + y1) // 2)
+                points[i].append(join)
+                points[j].append(join)
+    total = sum(piece.area for piece in pieces)
+    for piece, found in zip(pieces, points):
+        along_x = piece.width >= piece.height
+        ordered = sorted(set(found), key=lambda point: (point[0], point[1]) if along_x else (point[1], point[0]))
+        if not ordered:
+            raise ElmoreError(f"{layer} at {piece.um()} joins nothing")
+        for a, b in zip(ordered, ordered[1:]):
+            squares = abs(b[0] - a[0]) / piece.height + abs(b[1] - a[1]) / piece.width
+            network.resistor((layer, *a), (layer, *b), sheet * squares)
+        positions = [point[0] if along_x else point[1] for point in ordered]
+        low_end, high_end = (piece.x0, piece.x1) if along_x else (piece.y0, piece.y1)
+        share = farads * piece.area / total if total else 0.0
+        for i, point in enumerate(ordered):
+            low = low_end if i == 0 else (positions[i - 1] + positions[i]) / 2
+            high = high_end if i == len(ordered) - 1 else (positions[i] + positions[i + 1]) / 2
+            length = high_end - low_end
+            network.capacitor((layer, *point), share * ((high - low) / length if length else 1 / len(ordered)))
+
+
+class Mesh:
+    """One layer of a net as a resistor mesh on the rectilinear grid through every corner of its
+    merged shapes and of the given marks, so that each cell lies wholly inside or outside. Each
+    inside cell is a node at its middle, joined to its neighbours by sheet x distance / shared edge,
+    which treats both directions and parallel paths alike."""
+
+    def __init__(self, layer, rects, marks):
+        self.layer = layer
+        self.drawn = region(rects)
+        xs, ys = set(), set()
+        for piece in self.drawn.each():
+            for point in piece.each_point_hull():
+                xs.add(point.x)
+                ys.add(point.y)
+        for mark in marks:
+            if not (self.drawn & region([mark])).is_empty():
+                xs.update((mark.x0, mark.x1))
+                ys.update((mark.y0, mark.y1))
+        box = self.drawn.bbox()
+        self.xs = sorted(x for x in xs if box.left <= x <= box.right)
+        self.ys = sorted(y for y in ys if box.bottom <= y <= box.top)
+        # cells are tested at twice the scale, so that their middles fall on the integer grid
+        doubled = self.drawn.transformed(kdb.ICplxTrans(2.0))
+        self.cells = set()
+        for i in range(len(self.xs) - 1):
+            for j in range(len(self.ys) - 1):
+                middle = kdb.Point(self.xs[i] + self.xs[i + 1], self.ys[j] + self.ys[j + 1])
+                if any(piece.inside(middle) for piece in doubled.each()):
+                    self.cells.add((i, j))
+
+    def key(self, i, j):
+        return (self.layer, i, j)
+
+    def at(self, x, y):
+        """The node of an inside cell that holds the point, or None."""
+        for i in range(len(self.xs) - 1):
+            if self.xs[i] <= x <= self.xs[i + 1]:
+                for j in range(len(self.ys) - 1):
+                    if self.ys[j] <= y <= self.ys[j + 1] and (i, j) in self.cells:
+                        return self.key(i, j)
+        return None
+
+    def lay(self, network, sheet, farads):
+        area = sum((self.xs[i + 1] - self.xs[i]) * (self.ys[j + 1] - self.ys[j]) for i, j in self.cells)
+        for i, j in sorted(self.cells):
+            width, height = self.xs[i + 1] - self.xs[i], self.ys[j + 1] - self.ys[j]
+            network.capacitor(self.key(i, j), farads * width * height / area)
+            if (i + 1, j) in self.cells:
+                across = (width + self.xs[i + 2] - self.xs[i + 1]) / 2
+                network.resistor(self.key(i, j), self.key(i + 1, j), sheet * across / height)
+            if (i, j + 1) in self.cells:
+                along = (height + self.ys[j + 2] - self.ys[j + 1]) / 2
+                network.resistor(self.key(i, j), self.key(i, j + 1), sheet * along / width)
 
 
 # capacitance of every net, layer by layer
@@ -380,57 +439,58 @@ def terminal_side(finger, net) -> str:
 def net_delay(cell, net, role, parasitics, gate_capacitance, caps) -> NetDelay:
     tech = cell.tech
     shapes = [shape for shape in cell.shapes if shape.net == net]
-    # the merged metal in pieces that do not overlap, since overlapping rectangles would act as
-    # resistors in parallel
-    rects = {layer: pieces([shape.rect for shape in shapes if shape.layer == layer]) for layer in CONDUCTORS}
+    rects = {layer: [shape.rect for shape in shapes if shape.layer == layer] for layer in CONDUCTORS}
     channels = [(finger, rect) for finger, rect in cell.drawing.fingers if finger.gate == net]
-    mcons = [centre(shape.rect) for shape in shapes if shape.layer == "mcon"]
-    poly_cuts, diff_cuts = [], []
-    for shape in shapes:
-        if shape.layer == "licon1":
-            point = centre(shape.rect)
-            on_poly = any(inside(rect, *point) for rect in rects["poly"])
-            (poly_cuts if on_poly else diff_cuts).append(point)
+    cuts = {layer: [shape.rect for shape in shapes if shape.layer == layer] for layer in ("mcon", "licon1")}
+    poly = region(rects["poly"])
+    poly_cuts = [rect for rect in cuts["licon1"] if not (poly & region([rect])).is_empty()]
+    diff_cuts = [rect for rect in cuts["licon1"] if rect not in poly_cuts]
 
     access = [point for point in cell.access if point.net == net]
-    pin = (access[0].x, access[0].y) if access else None
-    if role in ("input", "output") and pin is None:
+    if role in ("input", "output") and not access:
         raise ElmoreError(f"{cell.name}: port {net} has no access point")
+    pin = None
+    if access:
+        half = tech.licon // 2
+        pin = Rect(access[0].x - half, access[0].y - half, access[0].x + half, access[0].y + half)
 
-    # points on each conductor
-    points = {layer: [[] for _ in rects[layer]] for layer in CONDUCTORS}
-    marks = {"li1": mcons + poly_cuts + diff_cuts + ([pin] if pin else []),
-             "met1": mcons,
-             "poly": poly_cuts + [centre(rect) for _, rect in channels]}
-    for layer in CONDUCTORS:
-        for i, rect in enumerate(rects[layer]):
-            points[layer][i] += [point for point in marks[layer] if inside(rect, *point)]
-            for j in range(i + 1, len(rects[layer])):
-                overlap = touching(rect, rects[layer][j])
-                if overlap is not None:
-                    points[layer][i].append(centre(overlap))
-                    points[layer][j].append(centre(overlap))
-
-    # wiring capacitance, shared out over each layer's rectangles by area
+    # li1 and met1 as meshes with a cell under every cut and the pin, poly as slabs
+    marks = {"li1": cuts["mcon"] + cuts["licon1"] + ([pin] if pin else []),
+             "met1": cuts["mcon"],
+             "poly": poly_cuts + [rect for _, rect in channels]}
     network = Network()
     wire_c = sum(farads for (owner, _), farads in caps.items() if owner == net)
-    for layer in CONDUCTORS:
-        farads = caps.get((net, layer), 0.0)
-        weights = [rect.area for rect in rects[layer]]
-        total = sum(weights)
-        for rect, weight, found in zip(rects[layer], weights, points[layer]):
-            share = farads * weight / total if total else 0.0
-            if not lay_rect(network, layer, rect, found, parasitics.sheet[layer], share):
-                raise ElmoreError(f"{cell.name}: {layer} of {net} at {rect.um()} joins nothing")
+    meshes = {}
+    for layer in ("li1", "met1"):
+        if rects[layer]:
+            meshes[layer] = Mesh(layer, rects[layer], marks[layer])
+            meshes[layer].lay(network, parasitics.sheet[layer], caps.get((net, layer), 0.0))
+    if rects["poly"]:
+        try:
+            lay_slabs(network, "poly", rects["poly"], [centre(rect) for rect in marks["poly"]],
+                      parasitics.sheet["poly"], caps.get((net, "poly"), 0.0))
+        except ElmoreError as error:
+            raise ElmoreError(f"{cell.name}: {error} of {net}") from None
+
+    def node(layer, rect, what):
+        if layer == "poly":
+            if not any(shape.contains(Rect(*centre(rect), *centre(rect))) for shape in rects["poly"]):
+                raise ElmoreError(f"{cell.name}: {what} of {net} at {rect.um()} has no poly under it")
+            return ("poly", *centre(rect))
+        found = meshes[layer].at(*centre(rect)) if layer in meshes else None
+        if found is None:
+            raise ElmoreError(f"{cell.name}: {what} of {net} at {rect.um()} has no {layer} under it")
+        return found
 
     # cuts
-    for point in mcons:
-        network.resistor(("li1", *point), ("met1", *point), parasitics.contact["mcon"])
-    for point in poly_cuts:
-        network.resistor(("li1", *point), ("poly", *point), parasitics.contact["poly"])
-    for point in diff_cuts:
-        kind = "ndiff" if point[1] < tech.pad_centre_y else "pdiff"
-        network.resistor(("li1", *point), ("diff", *point), parasitics.contact[kind])
+    for rect in cuts["mcon"]:
+        network.resistor(node("li1", rect, "mcon"), node("met1", rect, "mcon"), parasitics.contact["mcon"])
+    for rect in poly_cuts:
+        network.resistor(node("li1", rect, "licon"), node("poly", rect, "licon"), parasitics.contact["poly"])
+    for rect in diff_cuts:
+        kind = "ndiff" if centre(rect)[1] < tech.pad_centre_y else "pdiff"
+        network.resistor(node("li1", rect, "licon"), ("diff", *centre(rect)), parasitics.contact[kind])
+    diff_cuts = [centre(rect) for rect in diff_cuts]
 
     # diffusion terminals at the gate edge, each fed from the contact of its island nearest to it
     terminals = {}
@@ -458,14 +518,14 @@ def net_delay(cell, net, role, parasitics, gate_capacitance, caps) -> NetDelay:
 
     # source
     if role == "input":
-        source_name, source_key = "pin", ("li1", *pin)
+        source_name, source_key = "pin", node("li1", pin, "pin")
     else:
         if not diff_cuts:
             raise ElmoreError(f"{cell.name}: {net} is driven through no diffusion contact")
         if role == "output":
-            aim = [pin]
+            aim = [centre(pin)]
         else:
-            aim = poly_cuts or [min(diff_cuts)]
+            aim = [centre(rect) for rect in poly_cuts] or [min(diff_cuts)]
         nearest = min(diff_cuts, key=lambda point: (sum(abs(point[0] - ax) + abs(point[1] - ay)
                                                          for ax, ay in aim), point))
         here = sorted(name for name, key in terminals.items() if network.joined(("diff", *nearest), key))
@@ -482,14 +542,14 @@ def net_delay(cell, net, role, parasitics, gate_capacitance, caps) -> NetDelay:
         if per_um is None:
             raise ElmoreError(f"{cell.name}: no gate capacitance for {model}")
         width = finger.w / 1000
-        key = ("poly", *centre(rect))
+        key = node("poly", rect, f"the gate of {finger.name}")
         network.capacitor(key, per_um * width)
         sinks.append((Sink(f"{finger.name}:g", "gate", model, width, per_um * width), key))
     for name, key in sorted(terminals.items()):
         if name != source_name:
             sinks.append((Sink(name, TERMINAL_KINDS[name[-1]]), key))
     if role == "output":
-        sinks.append((Sink("pin", "pin"), ("li1", *pin)))
+        sinks.append((Sink("pin", "pin"), node("li1", pin, "pin")))
 
     moments = network.moments(source_key)
     for sink, key in sinks:

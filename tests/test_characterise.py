@@ -329,7 +329,7 @@ def rows(count=12):
 def test_read_data(tmp_path):
     table = read_data(write_data(tmp_path / "run1.txt", rows()), 2)
     assert table.shape == (12, 3)
-    assert table[3, 0] == pytest.approx(3e-12)
+    assert table[3, 0] == pytest.approx(3e-12, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("change", ["word", "short row", "long row", "backwards", "nan", "few rows", "empty"])

@@ -63,17 +63,20 @@ def two_segment_cell():
 
 
 def by_hand(li_c, poly_c, sheet_li=12.8, sheet_poly=48.2, contact=152.0):
-    """First moment at the gate: each resistor times all the capacitance beyond it."""
-    r_li = sheet_li * 2000 / 170
-    r_poly = sheet_poly * (1160 - 445) / 150
-    c_li_far = li_c * (1000 + 85) / 2170
-    # the poly column shares its capacitance by the length on each side of the midpoint of its points
-    middle = (1160 + 445) / 2
-    c_poly_top = poly_c * (1295 - middle) / 1190
-    c_poly_gate = poly_c * (middle - 105) / 1190
-    c_gate = GATE["nfet_01v8"] * 0.42
-    beyond_li = c_li_far + c_poly_top + c_poly_gate + c_gate
-    return r_li * beyond_li + contact * (c_poly_top + c_poly_gate + c_gate) + r_poly * (c_poly_gate + c_gate)
+    """First moment at the gate, each resistance times all the capacitance beyond it.
+
+    The li1 is three mesh cells (under the pin, between, under the contact) 85, 1085 and 2085 nm
+    along, holding the li1 capacitance by area. The poly column is one slab from the contact at
+    y 1160 to the middle of the channel at y 445, whose capacitance is shared at the midpoint
+    between them (802.5 nm) of its 105 to 1295 nm length."""
+    li = [li_c * 170 / 2170, li_c * 1830 / 2170, li_c * 170 / 2170]
+    poly_contact = poly_c * (1295 - 802.5) / 1190
+    poly_gate = poly_c * (802.5 - 105) / 1190
+    gate = GATE["nfet_01v8"] * 0.42
+    return (sheet_li * 1000 / 170 * (li[1] + li[2] + poly_c + gate)
+            + sheet_li * 1000 / 170 * (li[2] + poly_c + gate)
+            + contact * (poly_c + gate)
+            + sheet_poly * (1160 - 445) / 150 * (poly_gate + gate))
 
 
 def test_two_segment_net_by_hand(parasitics):
@@ -82,11 +85,12 @@ def test_two_segment_net_by_hand(parasitics):
     (sink,) = delay.sinks
     assert (delay.source, sink.name, sink.kind) == ("pin", "MN1.0:g", "gate")
     hand = by_hand(0.3e-15, 0.2e-15)
-    assert sink.elmore == pytest.approx(hand, rel=1e-9)
-    # 150.59 ohm of li1 x 0.878 fF, 152 ohm of contact x 0.728 fF and 229.75 ohm of poly x 0.645 fF
-    assert hand == pytest.approx(0.3911e-12, rel=1e-3)
-    assert delay.wire_c == pytest.approx(0.5e-15)
-    assert delay.load_c == pytest.approx(0.5e-15 + GATE["nfet_01v8"] * 0.42)
+    assert sink.elmore == pytest.approx(hand, rel=1e-9, abs=0)
+    # 75.29 ohm of li1 x 1.005 fF, 75.29 ohm x 0.752 fF, 152 ohm of contact x 0.728 fF and
+    # 229.75 ohm of poly x 0.645 fF
+    assert hand == pytest.approx(0.3911e-12, rel=1e-3, abs=0)
+    assert delay.wire_c == pytest.approx(0.5e-15, rel=1e-9, abs=0)
+    assert delay.load_c == pytest.approx(0.5e-15 + GATE["nfet_01v8"] * 0.42, rel=1e-9, abs=0)
 
 
 def test_two_segment_net_catches_twice_the_resistance_or_capacitance(parasitics):
@@ -108,8 +112,8 @@ def test_swapped_source_and_sink_differs():
     network.capacitor("end", 2e-15)
     forward = network.moments("pin")["end"]
     backward = network.moments("end")["pin"]
-    assert forward == pytest.approx(2e-12)
-    assert backward == pytest.approx(0.1e-12)
+    assert forward == pytest.approx(2e-12, rel=1e-9, abs=0)
+    assert backward == pytest.approx(0.1e-12, rel=1e-9, abs=0)
 
 
 def test_network_off_the_source_fails():
@@ -126,7 +130,7 @@ def test_overlapping_rectangles_are_not_parallel_resistors(parasitics):
     cell.drawing.shapes[0:1] = [Shape("li1", Rect(0, 1075, 1600, 1245), "A"), Shape("li1", Rect(800, 1075, 2170, 1245), "A")]
     caps = {("A", "li1"): 0.3e-15, ("A", "poly"): 0.2e-15}
     (sink,) = elmore.net_delay(cell, "A", "input", parasitics, GATE, caps).sinks
-    assert sink.elmore == pytest.approx(by_hand(0.3e-15, 0.2e-15), rel=0.02)
+    assert sink.elmore == pytest.approx(by_hand(0.3e-15, 0.2e-15), rel=1e-9, abs=0)
 
 
 def test_port_without_access_point_fails(parasitics):
@@ -144,8 +148,15 @@ def test_unknown_gate_model_fails(parasitics):
 def test_stray_metal_fails(parasitics):
     cell = two_segment_cell()
     cell.drawing.shapes.append(Shape("li1", Rect(5000, 0, 5170, 400), "A"))
-    with pytest.raises(elmore.ElmoreError, match="joins nothing"):
+    with pytest.raises(elmore.ElmoreError, match="no path from the source"):
         elmore.net_delay(cell, "A", "input", parasitics, GATE, {("A", "li1"): 1e-15})
+
+
+def test_stray_poly_fails(parasitics):
+    cell = two_segment_cell()
+    cell.drawing.shapes.append(Shape("poly", Rect(5000, 0, 5150, 400), "A"))
+    with pytest.raises(elmore.ElmoreError, match="poly at .* joins nothing"):
+        elmore.net_delay(cell, "A", "input", parasitics, GATE, {("A", "poly"): 1e-15})
 
 
 def test_net_that_cannot_be_modelled_is_written_with_its_reason(parasitics):
@@ -182,7 +193,7 @@ def fraction(per_length_af, distance_um):
 def test_lone_wire_sees_only_the_substrate(parasitics):
     caps = elmore.capacitances(lone_cell([Shape("li1", Rect(0, 0, 4000, 170), "a")]), parasitics)
     hand = (36.99 * 4.0 * 0.17 + 40.7 * 2 * (4.0 + 0.17) * fraction(40.7, 8.0)) * 1e-18
-    assert caps[("a", "li1")] == pytest.approx(hand, rel=1e-3)
+    assert caps[("a", "li1")] == pytest.approx(hand, rel=1e-3, abs=0)
 
 
 def test_parallel_wires_couple_by_their_spacing(parasitics):
@@ -194,8 +205,8 @@ def test_parallel_wires_couple_by_their_spacing(parasitics):
     facing = 40.7 * 4.0 * fraction(40.7, spacing)
     sidewall = 25.5 * 4.0 / (spacing + 0.14)
     hand = (area + outer + facing + sidewall) * 1e-18
-    assert caps[("a", "li1")] == pytest.approx(hand, rel=1e-3)
-    assert caps[("b", "li1")] == pytest.approx(hand, rel=1e-3)
+    assert caps[("a", "li1")] == pytest.approx(hand, rel=1e-3, abs=0)
+    assert caps[("b", "li1")] == pytest.approx(hand, rel=1e-3, abs=0)
 
 
 def test_nearer_neighbour_couples_more(parasitics):
@@ -216,10 +227,10 @@ def test_wire_over_poly_takes_the_overlap(parasitics):
     for length, to_edge in edges:
         fringe += 51.85 * length * fraction(51.85, to_edge)
         fringe += 40.7 * length * max(fraction(40.7, 8.0) - fraction(40.7, to_edge), 0.0)
-    assert caps[("a", "li1")] == pytest.approx((area + fringe) * 1e-18, rel=1e-3)
+    assert caps[("a", "li1")] == pytest.approx((area + fringe) * 1e-18, rel=1e-3, abs=0)
     coupled = 94.16 * 2.0 * 0.17 + sum(51.85 * length * fraction(51.85, to_edge) for length, to_edge in edges)
     poly_alone = 106.13 * 4.0 * 2.17 + 55.27 * 2 * (4.0 + 2.17) * fraction(55.27, 8.0)
-    assert caps[("b", "poly")] == pytest.approx((poly_alone + coupled) * 1e-18, rel=1e-3)
+    assert caps[("b", "poly")] == pytest.approx((poly_alone + coupled) * 1e-18, rel=1e-3, abs=0)
 
 
 # the report of the built cells
@@ -259,3 +270,24 @@ def test_build_stops_without_gate_capacitance(tmp_path, capsys):
     error = capsys.readouterr().err
     assert "gate_capacitance.json: cannot read" in error and "run make gate-capacitance" in error
     assert not (tmp_path / "gds").exists()
+
+
+def test_wire_split_by_a_notch_keeps_its_resistance(parasitics):
+    # the li1 of the two-segment net with a 15 nm notch in one corner, as the router's steps leave
+    # them: the notch must not halve the wire's cross-section along its length
+    cell = two_segment_cell()
+    cell.drawing.shapes[0:1] = [Shape("li1", Rect(0, 1075, 2170, 1160), "A"), Shape("li1", Rect(15, 1160, 2170, 1245), "A")]
+    caps = {("A", "li1"): 0.3e-15, ("A", "poly"): 0.2e-15}
+    (sink,) = elmore.net_delay(cell, "A", "input", parasitics, GATE, caps).sinks
+    assert sink.elmore == pytest.approx(by_hand(0.3e-15, 0.2e-15), rel=0.02, abs=0)
+
+
+def test_vertical_wire_keeps_its_length(parasitics):
+    network = elmore.Network()
+    ends = [Rect(0, 0, 170, 170), Rect(0, 1830, 170, 2000)]
+    mesh = elmore.Mesh("li1", [Rect(0, 0, 170, 1000), Rect(0, 1000, 170, 2000)], ends)
+    mesh.lay(network, 12.8, 0.0)
+    top, bottom = mesh.at(85, 1915), mesh.at(85, 85)
+    network.capacitor(top, 1e-15)
+    # 12.8 ohm/sq over (2000 - 85 - 85) / 170 squares from middle to middle of the end cells
+    assert network.moments(bottom)[top] == pytest.approx(12.8 * 1830 / 170 * 1e-15, rel=1e-6, abs=0)

@@ -108,8 +108,8 @@ def test_two_segment_net_by_hand(project):
     run = project / "run"
     run.mkdir()
     moments = elmore.simulate("case_nand2", [wired.deck], elmore.spice_options(project / "signoff/cells.toml"), run)
-    assert moments[0]["A__n1"] == pytest.approx(3.43e-12, rel=0.01)
-    assert moments[0]["A__t1"] == pytest.approx(5.69e-12, rel=0.01)
+    assert moments[0]["A__n1"] == pytest.approx(3.43e-12, rel=0.01, abs=0)
+    assert moments[0]["A__t1"] == pytest.approx(5.69e-12, rel=0.01, abs=0)
 
 
 def test_command_on_the_hand_made_cell(project, tmp_path, capsys):
@@ -586,7 +586,7 @@ def test_real_input_net_against_a_direct_solution(tmp_path):
     moments = elmore.simulate("sa_xor2_1", [wired.deck], elmore.spice_options(ROOT / "signoff/cells.toml"), tmp_path)[0]
     direct = direct_moments(wired.deck)
     for node, moment in moments.items():
-        assert moment == pytest.approx(direct[node], rel=1e-3), node
+        assert moment == pytest.approx(direct[node], rel=1e-3, abs=0), node
 
 
 @pytest.mark.parametrize("order", [(1.331, 0.7505), (0.7505, 1.331)])

@@ -29,9 +29,9 @@ def test_good_output_parses():
     assert values["pfet_01v8_hvt_w2_charge"] == 3.57595e-15
 
     devices = figures(values)
-    assert devices["nfet_01v8"]["f_per_um"] == pytest.approx(2.2629e-15 / 1.8)
-    assert devices["pfet_01v8_hvt"]["f_per_um"] == pytest.approx(1.80547e-15 / 1.8)
-    assert devices["nfet_01v8"]["slope_f_per_um"] == pytest.approx((4.5637e-15 - 2.2629e-15) / 1.8)
+    assert devices["nfet_01v8"]["f_per_um"] == pytest.approx(2.2629e-15 / 1.8, rel=1e-9, abs=0)
+    assert devices["pfet_01v8_hvt"]["f_per_um"] == pytest.approx(1.80547e-15 / 1.8, rel=1e-9, abs=0)
+    assert devices["nfet_01v8"]["slope_f_per_um"] == pytest.approx((4.5637e-15 - 2.2629e-15) / 1.8, rel=1e-9, abs=0)
     for entry in devices.values():
         assert entry["deviation"] < 0.01
         assert len(entry["ac_cgg_f"]) == len(entry["ac_gate_v"]) == 19
@@ -259,7 +259,7 @@ def test_hand_bounds_hold_a_factor_of_two():
     expected = {"nfet_01v8": (1.035e-15, 1.577e-15), "pfet_01v8_hvt": (0.776e-15, 1.424e-15)}
     for device, card in CARDS.items():
         least, greatest = hand_bounds(card)
-        assert (least, greatest) == pytest.approx(expected[device], rel=2e-3)
+        assert (least, greatest) == pytest.approx(expected[device], rel=2e-3, abs=0)
         assert greatest < 2 * least
 
 

@@ -232,7 +232,7 @@ def test_integration_of_a_triangle():
     current = -(1e-12 + pulse)
     output = numpy.interp(time, [0, 1e-9, 3e-9, 10e-9], [0, 0, VDD, VDD])
     energy = internal_energy(time, current, output, 0.5e-9, 1e-15, VDD)
-    assert energy == pytest.approx(VDD * 1e-12 - 1e-15 * VDD * VDD, rel=1e-9)
+    assert energy == pytest.approx(VDD * 1e-12 - 1e-15 * VDD * VDD, rel=1e-9, abs=0)
 
 
 def test_integration_of_time_going_back_fails():
