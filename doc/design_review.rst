@@ -301,12 +301,17 @@ says that the part is not built yet. "make check" is the test command of the REA
      - The router draws a wire as overlapping rectangles, one per grid step. Taken one by one as
        resistors they act in parallel wherever they overlap, and the li1 from the driving contact
        of X in sa_xor2_1 to its pin came out at about 33 ohm against about 160 ohm in the
-       extraction.
+       extraction. Merged and cut into horizontal slabs, a wire with a 15 nm notch at one end
+       became two 85 nm slabs of which the path used one, so pin A of sa_xnor2_1 read 1.2 times
+       the extracted resistance, and a vertical wire cut into short slabs lost its length.
      - high
-     - Each layer of a net is merged and cut into rectangles that do not overlap before the
-       resistors are laid.
-     - ``tests/test_elmore.py`` (a wire drawn as two overlapping rectangles gives the hand
-       figure of one).
+     - li1 and met1 are a finite-volume mesh on the grid through every corner of the merged metal,
+       its cuts and its pin. Poly, drawn as plain columns and bars, stays as slabs chained along
+       their length as Magic's extraction takes them, with each step counting both directions.
+       From pin to gate the router's resistance is now 0.99 to 1.06 of the extracted network's
+       at all 48 gates of the input nets.
+     - ``tests/test_elmore.py`` (a wire drawn as two overlapping rectangles, a wire with a notch
+       and a vertical wire give the hand figures).
    * - 40
      - Area and perimeter capacitance to the substrate alone gave 0.57 to 0.69 of the extracted
        wiring capacitance of sa_xor2_1's nets. Coupling to the neighbours is most of it: in the
@@ -345,8 +350,8 @@ says that the part is not built yet. "make check" is the test command of the REA
        extraction against the router's 0.20 ps over the same 1.2 kOhm between its contacts).
      - medium
      - None in the router: from pin to gate its resistance is 0.99 to 1.06 of the extracted
-       network's at 46 of the 48 gates of the input nets (1.18 and 1.21 at two gates of A of
-       sa_xnor2_1), its wiring capacitance 0.84 to 0.97 of the extraction's, and lumping its
-       capacitance the same way would only copy the extraction's approximation. The Elmore rows that miss stay listed in signoff/pending with their
+       network's at all 48 gates of the input nets and its wiring capacitance 0.84 to 0.97 of the
+       extraction's, and lumping its capacitance the same way would only copy the extraction's
+       approximation. The six Elmore rows that miss stay listed in signoff/pending with their
        figures.
      - The elmore rows of signoff's spec check (listed misses).

@@ -81,11 +81,14 @@ shared development machine rather than a CI run, pytest held 813 tests and took 
 
 ## The Elmore report and bench
 
-Commit db8fe4b added the router's Elmore report and its bench. On the development machine, not in
-a CI run, the report added 0.3 s (sa_xor2_1) to 1.7 s (sa_cmpgt_1) to a cell's build,
-`make gate-capacitance` took 8.7 s (one ngspice run, mostly the model library's load), and the
-elmore bench took 4.9 s for the four central cells on one core. signoff's spec check, with the
-leakage bench at both corners and the elmore bench once, took 11 s.
+The CI run of commit 67e10af, of the same kind as above (a fresh clone, two cores, an empty HOME),
+added the router's Elmore report, the gate capacitance run and the elmore bench, and took 885 s
+in all: 14 s to the strength ratio and the gate capacitance, 26 s for the cells, 488 s of
+characterisation, pytest with 1005 tests passed, and 136 s for signoff, whose spec check (both
+benches) took 33 s and the four faults 68 s. On the development machine, the report of the code
+of commit 519143a takes 0.3 s (sa_xor2_1) to 2.1 s (sa_cmpgt_1) of a cell's build,
+`make gate-capacitance` 8.7 s (one ngspice run, mostly the model library's load), and the elmore
+bench 4.9 s for the four central cells on one core.
 
 ## Build time of each cell on one core
 

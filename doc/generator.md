@@ -129,14 +129,19 @@ is listed by name with no figure. A net that the model cannot read, such as a fi
 reaches its net through no contact, is written with its reason in the problem column, and the
 cell's views are still written so that LVS judges the layout.
 
-The resistors come from the merged metal of each layer, cut into rectangles that do not
-overlap, since the router's overlapping wire steps would otherwise act as resistors in
-parallel. Each rectangle is a chain along its long side between the points on it (cuts, the pin,
-the middle of each channel under its poly and the joins to its neighbours), at the sheet
-resistance of the layer. Each cut adds its contact resistance, and a diffusion terminal sits at
-the gate edge, fed across the finger from the nearest contact of its island, which is where
-Magic's extraction puts it. All values are in rules/sky130.toml, read from the kit's Magic tech
-file:
+The resistors of li1 and met1 come from a mesh. The net's merged metal of the layer is cut on
+the rectilinear grid through every corner of it and of every cut and the pin, so that each cell is
+wholly metal or not, and each metal cell is a node joined to its neighbours by sheet resistance
+times the distance between their middles over the edge they share. That treats both directions
+and parallel paths alike, where a chain through the router's overlapping wire steps would act as
+resistors in parallel and a cut into slabs splits a wire at a 15 nm notch into two thinner ones
+(pin A of sa_xnor2_1 read 1.2 times the extracted resistance that way). Poly is drawn as plain
+columns and bars, so it is taken as Magic's extraction takes it: slabs, each a chain in order
+along its long side through the points on it (the contact, the middle of each channel and the
+joins to its neighbours), so that a column's resistance starts at the edge of the bar that feeds
+it. Each cut adds its contact resistance, and a diffusion terminal sits at the gate edge, fed
+across the finger from the nearest contact of its island, which is where Magic's extraction puts
+it. All values are in rules/sky130.toml, read from the kit's Magic tech file:
 
 | Item | Value |
 |---|---|
@@ -158,10 +163,11 @@ usual sum of each resistance times the capacitance beyond it. A cell's report ta
 (sa_xor2_1) to 1.7 s (sa_cmpgt_1).
 
 tests/test_elmore.py works one two-segment input net out by hand: li1 from the pin at x 0.085 um
-to a poly contact 2 um away (150.59 ohm), the contact (152 ohm) and 0.715 um of poly to the middle
-of a 0.42 um nfet channel (229.75 ohm), with 0.3 fF of li1, 0.2 fF of poly and 0.528 fF of gate.
-Each resistance times the capacitance beyond it gives 132.2 + 110.7 + 148.2 = 391.1 fs, which
-the report gives to 1e-9, and twice the resistance or twice the capacitance doubles it.
+to a poly contact 2 um away, the contact (152 ohm) and 0.715 um of poly to the middle of a 0.42 um
+nfet channel (229.75 ohm), with 0.3 fF of li1, 0.2 fF of poly and 0.528 fF of gate. The li1 is
+three mesh cells, so two steps of 75.29 ohm with 1.005 and 0.752 fF beyond them, then the
+contact with 0.728 fF and the poly with 0.645 fF beyond it, 391.1 fs in all, which the report
+gives to 1e-9. Twice the resistance or twice the capacitance doubles it.
 
 ### Against the extraction
 
@@ -170,42 +176,42 @@ moves wire R and C. For each wired net it reads the extracted resistors and capa
 netlist that `signoff extract` writes, puts the measured gate capacitance at the extracted gate
 nodes, drives the source with a step and has ngspice integrate v(source) - v(sink), the first
 moment, at every sink. It took 4.9 s for the four central cells on one core. The figures come
-from `signoff run signoff/cells.toml --only spec` on the build of commit db8fe4b:
+from `signoff run signoff/cells.toml --only spec` on the build of commit 519143a:
 
 | Cell | Ratio (farthest from 1) | Wiring capacitance ratio | Small-net error |
 |---|---|---|---|
-| sa_xor2_1 | 0.50 (paoi) | 0.84 (B) | 0.0009 ps |
-| sa_xnor2_1 | 1.73 (Y) | 0.89 (A) | 0.0044 ps |
+| sa_xor2_1 | 0.51 (paoi) | 0.84 (B) | 0.0009 ps |
+| sa_xnor2_1 | 1.73 (Y) | 0.89 (A) | 0.0072 ps |
 | sa_eq2_1 | 0.48 (paoi1) | 0.85 (A0) | 0.142 ps (paoi0) |
-| sa_cmpgt_1 | 0.44 (EQ_out) | 0.86 (B) | 0.0498 ps |
+| sa_cmpgt_1 | 0.45 (EQ_out) | 0.86 (B) | 0.052 ps (EQ_out) |
 
 The largest nets of each cell, at the sink with the largest ngspice moment:
 
 | Cell | Net | Sink | Router (ps) | ngspice (ps) | Ratio |
 |---|---|---|---|---|---|
-| sa_xor2_1 | inor | MPaoic.0:g | 1.262 | 1.273 | 0.99 |
-| sa_xor2_1 | B | MPaoib.0:g | 1.022 | 1.094 | 0.93 |
-| sa_xnor2_1 | inand | MPoaic.0:g | 2.555 | 2.796 | 0.91 |
-| sa_xnor2_1 | A | MPoaia.0:g | 1.015 | 0.787 | 1.29 |
-| sa_eq2_1 | x0 | MPeq0.0:g | 1.547 | 1.557 | 0.99 |
-| sa_eq2_1 | x1 | MPeq1.0:g | 1.551 | 1.524 | 1.02 |
-| sa_cmpgt_1 | x | MPeqx.0:g | 2.541 | 2.382 | 1.07 |
-| sa_cmpgt_1 | eqb | MPeqe.0:g | 1.741 | 1.635 | 1.06 |
+| sa_xor2_1 | inor | MPaoic.0:g | 1.297 | 1.273 | 1.02 |
+| sa_xor2_1 | B | MPaoib.0:g | 1.051 | 1.094 | 0.96 |
+| sa_xnor2_1 | inand | MPoaic.0:g | 2.589 | 2.796 | 0.93 |
+| sa_xnor2_1 | A | MPoaia.0:g | 0.852 | 0.787 | 1.08 |
+| sa_eq2_1 | x0 | MPeq0.0:g | 1.635 | 1.557 | 1.05 |
+| sa_eq2_1 | x1 | MPeq1.0:g | 1.583 | 1.524 | 1.04 |
+| sa_cmpgt_1 | x | MPeqx.0:g | 2.474 | 2.382 | 1.04 |
+| sa_cmpgt_1 | eqb | MPeqe.0:g | 1.746 | 1.635 | 1.07 |
 
 The resistance and the total capacitance agree. From pin to gate the router's resistance is
-0.99 to 1.06 of the extracted network's at 46 of the 48 gates of the input nets (372 against
-372 ohm from pin A of sa_cmpgt_1 to MNaoia, 467 against 469 ohm to MPgta), and 1.18 and 1.21 at
-the two OAI21 gates of A of sa_xnor2_1, and every wired net's capacitance is 0.84 to 0.97 of the
-extraction's. The ratio rows miss on nets where wire capacitance dominates, because
+0.99 to 1.06 of the extracted network's at all 48 gates of the input nets (378 against 382 ohm
+from pin A of sa_cmpgt_1 to MNgta, 406 against 385 ohm from pin B of sa_xor2_1 to MNaoib), and
+every wired net's capacitance is 0.84 to 0.97 of the extraction's. The ratio rows miss on nets where wire capacitance dominates, because
 of where the extraction puts it. The extracted net keeps nodes only at device terminals, contacts
 and branches, and carries each net's capacitance in four equal parts at a few of them. On Y of
 sa_xnor2_1 half of it sits on the diffusion side of the 585 ohm pfet contact that drives the net,
 and none at the pin, so the pin reads 0.14 ps where the router, with the route's capacitance on
 the route, gives 0.24 ps. On paoi of sa_xor2_1 the two contacts are 1.2 kOhm apart with no node
 between them, so the route's capacitance sits at one end behind the whole resistance (0.40 ps),
-where the router's distributed line gives about half (0.20 ps). Copying that lumping into the
-router would only copy the approximation, so the five rows that miss are listed in
-signoff/pending with their figures (design review 43).
+where the router's distributed line gives about half (0.20 ps). On A of sa_cmpgt_1, whose
+resistance agrees within 1%, MPgta's gate still reads 0.62 of the extraction for the same reason.
+Copying that lumping into the router would only copy the approximation, so the six rows that miss
+are listed in signoff/pending with their figures (design review 43).
 
 ## What the tests hold
 
