@@ -309,7 +309,8 @@ says that the part is not built yet. "make check" is the test command of the REA
        its cuts and its pin. Poly, drawn as plain columns and bars, stays as slabs chained along
        their length as Magic's extraction takes them, with each step counting both directions.
        From pin to gate the router's resistance is now 0.99 to 1.06 of the extracted network's
-       at all 48 gates of the input nets.
+       at all 48 gates of the input nets (a one-off numpy solve of both networks on the build of
+       519143a, not committed).
      - ``tests/test_elmore.py`` (a wire drawn as two overlapping rectangles, a wire with a notch
        and a vertical wire give the hand figures).
    * - 40

@@ -200,8 +200,10 @@ The largest nets of each cell, at the sink with the largest ngspice moment:
 
 The resistance and the total capacitance agree. From pin to gate the router's resistance is
 0.99 to 1.06 of the extracted network's at all 48 gates of the input nets (378 against 382 ohm
-from pin A of sa_cmpgt_1 to MNgta, 406 against 385 ohm from pin B of sa_xor2_1 to MNaoib), and
-every wired net's capacitance is 0.84 to 0.97 of the extraction's. The ratio rows miss on nets where wire capacitance dominates, because
+from pin A of sa_cmpgt_1 to MNgta, 406 against 385 ohm from pin B of sa_xor2_1 to MNaoib), by a
+one-off script on the build of 519143a that solved both resistor networks with numpy and is not
+committed, and every wired net's capacitance is 0.84 to 0.97 of the extraction's (the bench's cap
+ratio). The ratio rows miss on nets where wire capacitance dominates, because
 of where the extraction puts it. The extracted net keeps nodes only at device terminals, contacts
 and branches, and carries each net's capacitance in four equal parts at a few of them. On Y of
 sa_xnor2_1 half of it sits on the diffusion side of the 585 ohm pfet contact that drives the net,
