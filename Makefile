@@ -35,14 +35,15 @@ build/gds/%.gds: cells/%.cdl $(SOURCES) build/strength.json build/gate_capacitan
 .PHONY: strength
 strength: build/strength.json
 
-build/strength.json: sameheightsynth/strength.py signoff/cells.toml | $(VENV)/installed
+build/strength.json: sameheightsynth/strength.py sameheightsynth/batch.py signoff/cells.toml | $(VENV)/installed
 	$(PY) -m sameheightsynth.strength
 
 # gate capacitance per um of width for the router's Elmore figures
 .PHONY: gate-capacitance
 gate-capacitance: build/gate_capacitance.json
 
-build/gate_capacitance.json: sameheightsynth/gate_capacitance.py sameheightsynth/strength.py signoff/cells.toml \
+build/gate_capacitance.json: sameheightsynth/gate_capacitance.py sameheightsynth/strength.py sameheightsynth/batch.py \
+		signoff/cells.toml \
 		| $(VENV)/installed
 	$(PY) -m sameheightsynth.gate_capacitance
 

@@ -5,13 +5,11 @@ from __future__ import annotations
 import argparse
 import json
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
+from . import batch
 from .layout import replace_atomically
 from .strength import StrengthError, model_library, spice_options
 
@@ -109,51 +107,12 @@ def deck(library, options) -> str:
 
 
 def run_ngspice(text, folder) -> str:
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise GateCapacitanceError("ngspice is not on the PATH")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "gate_capacitance.spice").write_text(text)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    done = subprocess.run([ngspice, "-b", "gate_capacitance.spice"], cwd=folder, env=environment,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (folder / "ngspice.log").write_text(done.stdout)
-    if done.returncode != 0:
-        raise GateCapacitanceError(f"ngspice exited with {done.returncode}, see {folder / 'ngspice.log'}")
-    return done.stdout
+    return batch.run(text, folder, "gate_capacitance.spice", GateCapacitanceError)
 
 
 def parse_results(text) -> dict:
     """Every value the deck echoes, exactly once and as a finite number; any ngspice error fails."""
-    errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
-    if errors:
-        raise GateCapacitanceError("ngspice reported: " + "; ".join(errors[:4]))
-    expected = set(value_names())
-    found = {}
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0] != MARK:
-            continue
-        if len(words) != 3:
-            raise GateCapacitanceError(f"ngspice line '{line.strip()}' holds no value")
-        name, value = words[1], words[2]
-        if name not in expected:
-            raise GateCapacitanceError(f"ngspice printed an unknown value '{name}'")
-        if name in found:
-            raise GateCapacitanceError(f"ngspice printed {name} twice")
-        try:
-            number = float(value)
-        except ValueError:
-            raise GateCapacitanceError(f"ngspice value {name} = '{value}' is not a number") from None
-        if not math.isfinite(number):
-            raise GateCapacitanceError(f"ngspice value {name} = {value} is not finite")
-        found[name] = number
-    missing = [name for name in value_names() if name not in found]
-    if missing:
-        shown = ", ".join(missing[:4]) + (f" and {len(missing) - 4} more" if len(missing) > 4 else "")
-        raise GateCapacitanceError(f"ngspice printed no {shown}")
-    return found
+    return batch.marked_values(text, MARK, value_names(), ERROR_LINE, GateCapacitanceError)
 
 
 def check_agreement(first, second, window, what) -> float:

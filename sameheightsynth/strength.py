@@ -7,12 +7,11 @@ import json
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
+from . import batch
 from .layout import replace_atomically
 
 CORNER = "tt"
@@ -36,6 +35,7 @@ WINDOW = 0.40
 MARK = "strength:"
 VALUES = ("nfet_on_current", "pfet_on_current", "fall_delay", "rise_delay", "low_before_fall",
           "high_at_end")
+ERROR_LINE = re.compile(r"^\s*error\b", re.IGNORECASE)
 
 
 class StrengthError(Exception):
@@ -114,49 +114,12 @@ echo "{MARK} high_at_end $&high_at_end"
 
 
 def run_ngspice(text, folder) -> str:
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise StrengthError("ngspice is not on the PATH")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "strength.spice").write_text(text)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    done = subprocess.run([ngspice, "-b", "strength.spice"], cwd=folder, env=environment,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (folder / "ngspice.log").write_text(done.stdout)
-    if done.returncode != 0:
-        raise StrengthError(f"ngspice exited with {done.returncode}, see {folder / 'ngspice.log'}")
-    return done.stdout
+    return batch.run(text, folder, "strength.spice", StrengthError)
 
 
 def parse_results(text) -> dict:
     """Every value the deck echoes, exactly once and as a finite number; any ngspice error fails."""
-    errors = [line.strip() for line in text.splitlines() if re.match(r"\s*error\b", line, re.IGNORECASE)]
-    if errors:
-        raise StrengthError("ngspice reported: " + "; ".join(errors[:4]))
-    found = {}
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0] != MARK:
-            continue
-        if len(words) != 3:
-            raise StrengthError(f"ngspice line '{line.strip()}' holds no value")
-        name, value = words[1], words[2]
-        if name not in VALUES:
-            raise StrengthError(f"ngspice printed an unknown value '{name}'")
-        if name in found:
-            raise StrengthError(f"ngspice printed {name} twice")
-        try:
-            number = float(value)
-        except ValueError:
-            raise StrengthError(f"ngspice value {name} = '{value}' is not a number") from None
-        if not math.isfinite(number):
-            raise StrengthError(f"ngspice value {name} = {value} is not finite")
-        found[name] = number
-    missing = [name for name in VALUES if name not in found]
-    if missing:
-        raise StrengthError(f"ngspice printed no {', '.join(missing)}")
-    return found
+    return batch.marked_values(text, MARK, VALUES, ERROR_LINE, StrengthError)
 
 
 def check_ratio(ratio, delay_ratio, window=WINDOW) -> float:
