@@ -31,7 +31,7 @@ REQUIRED = (
 )
 
 # Parasitics: key, Magic extract keyword, a Magic type the statement must cover, unit and, for an
-# overlap, the type underneath
+# overlap or a fringe to another layer, the type that it reaches
 PARASITICS = (
     ("li1.sheet_resistance", "resist", "locali", "ohm/square"),
     ("met1.sheet_resistance", "resist", "metal1", "ohm/square"),

@@ -123,7 +123,7 @@ Once a cell is routed, sameheightsynth/elmore.py turns every net that the router
 RC network and writes build/reports/CELL.elmore.csv: for each sink the net's wiring
 capacitance, its total load and the Elmore delay from the source. The source is the pin of an
 input, the driving diffusion terminal nearest the pin of an output, and for an internal net the
-driving terminal nearest its poly contacts. Every gate, every other diffusion terminal and the
+driving terminal nearest its poly contacts (the leftmost contact where the net feeds no gate). Every gate, every other diffusion terminal and the
 pin of an output are sinks. A stack node that no contact reaches (pnor and naoi of sa_xor2_1)
 is listed by name with no figure. A net that the model cannot read, such as a finger that
 reaches its net through no contact, is written with its reason in the problem column, and the
