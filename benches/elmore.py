@@ -9,12 +9,12 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from sameheightsynth import batch
 from sameheightsynth import rules as rules_module
 from sameheightsynth import template as template_module
 from sameheightsynth.folder import FoldError, FoldLimits, fold
@@ -64,9 +64,6 @@ SPICE_SCALE = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u
                "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
 PRINTED = re.compile(r"^((?:moment|final)_\d+) = (\S+)$")
-TROUBLE = re.compile(r"(?i)\berror\b|\bfatal\b|\bwarning\b|abort|timestep too small|singular|no such|unable to|"
-                     r"cannot|can't|undefined|unknown|not found|could not|iteration limit|no convergence|"
-                     r"transient op")
 
 
 class BenchError(Exception):
@@ -696,31 +693,12 @@ def deck_text(cell, deck, options):
 
 
 def check_log(text, log):
-    for line in text.splitlines():
-        if TROUBLE.search(line):
-            raise BenchError(f"ngspice: {line.strip()[:200]} (see {log})")
+    batch.check_log(text, log, BenchError)
 
 
 def run_ngspice(deck, folder, name):
     """Run the deck with one ngspice process in the folder and return its standard output."""
-    folder = Path(folder)
-    (folder / f"{name}.sp").write_text(deck)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    if "SPICE_USERINIT_DIR" not in environment:
-        (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
-        environment["SPICE_USERINIT_DIR"] = str(folder)
-    log, errors = folder / f"{name}.log", folder / f"{name}.err"
-    try:
-        with log.open("w") as output, errors.open("w") as error_output:
-            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
-                                  stdout=output, stderr=error_output, stdin=subprocess.DEVNULL)
-    except OSError as error:
-        raise BenchError(f"ngspice cannot be started ({error})") from None
-    text = log.read_text()
-    check_log(errors.read_text() + "\n" + text, log)
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode} (see {log})")
-    return text
+    return batch.run_bench(deck, folder, name, SPICE_INIT, BenchError)
 
 
 def read_moments(text, deck):

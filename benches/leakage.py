@@ -8,11 +8,12 @@ import itertools
 import math
 import os
 import re
-import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from sameheightsynth import batch
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = Path("signoff/cells.toml")
@@ -34,9 +35,6 @@ LIBERTY_TOKEN = re.compile(r'\s+|\\\r?\n|/\*.*?\*/|"[^"\\\n]*"|[(){}:;,]|[^\s(){
 
 PRINTED = re.compile(r"^(leak_\w+) = (\S+)$")
 ANALYSIS = re.compile(r"Doing analysis at TEMP = (\S+)")
-TROUBLE = re.compile(r"(?i)\berror\b|\bfatal\b|\bwarning\b|abort|timestep too small|singular|no such|unable to|"
-                     r"cannot|can't|undefined|unknown|not found|could not|iteration limit|no convergence|"
-                     r"transient op")
 
 
 class BenchError(Exception):
@@ -469,33 +467,12 @@ def deck_text(cells, header, netlist, vdd, corner):
 
 def run_ngspice(deck, folder):
     """Run the deck in the folder with one ngspice process and return its standard output."""
-    folder = Path(folder)
-    (folder / "leakage.sp").write_text(deck)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-
-    # signoff points SPICE_USERINIT_DIR at its own start-up file, and a run by hand gets the same lines
-    if "SPICE_USERINIT_DIR" not in environment:
-        (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
-        environment["SPICE_USERINIT_DIR"] = str(folder)
-
-    try:
-        with (folder / "leakage.log").open("w") as log, (folder / "leakage.err").open("w") as errors:
-            done = subprocess.run(["ngspice", "-b", "leakage.sp"], cwd=folder, env=environment,
-                                  stdout=log, stderr=errors, stdin=subprocess.DEVNULL)
-    except OSError as error:
-        raise BenchError(f"ngspice cannot be started ({error})") from None
-    text = (folder / "leakage.log").read_text()
-    check_log((folder / "leakage.err").read_text() + "\n" + text, folder / "leakage.log")
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode} (see {folder / 'leakage.log'})")
-    return text
+    return batch.run_bench(deck, folder, "leakage", SPICE_INIT, BenchError)
 
 
 def check_log(text, log):
     """Fail on any line of ngspice's output that reports an error, a warning or a doubtful operating point."""
-    for line in text.splitlines():
-        if TROUBLE.search(line):
-            raise BenchError(f"ngspice: {line.strip()[:200]} (see {log})")
+    batch.check_log(text, log, BenchError)
 
 
 def simulated_leakage(cells, text, vdd, temperature):

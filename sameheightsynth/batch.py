@@ -4,9 +4,15 @@ from __future__ import annotations
 
 import math
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
+
+# lines of a bench's ngspice output that void its run
+TROUBLE = re.compile(r"(?i)\berror\b|\bfatal\b|\bwarning\b|abort|timestep too small|singular|no such|unable to|"
+                     r"cannot|can't|undefined|unknown|not found|could not|iteration limit|no convergence|"
+                     r"transient op")
 
 
 def run(text, folder, deck, error) -> str:
@@ -58,3 +64,36 @@ def marked_values(text, mark, names, trouble, error) -> dict:
         shown = ", ".join(missing[:4]) + (f" and {len(missing) - 4} more" if len(missing) > 4 else "")
         raise error(f"ngspice printed no {shown}")
     return found
+
+
+def check_log(text, log, error):
+    """Fail on any line of ngspice's output that reports an error, a warning or a doubtful operating point."""
+    for line in text.splitlines():
+        if TROUBLE.search(line):
+            raise error(f"ngspice: {line.strip()[:200]} (see {log})")
+
+
+def run_bench(deck, folder, name, spice_init, error) -> str:
+    """Run a bench's deck as folder/name.sp with one ngspice process and return its standard output,
+    which check_log must pass."""
+    folder = Path(folder)
+    (folder / f"{name}.sp").write_text(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+
+    # signoff points SPICE_USERINIT_DIR at its own start-up file, and a run by hand gets the same lines
+    if "SPICE_USERINIT_DIR" not in environment:
+        (folder / ".spiceinit").write_text("\n".join(spice_init) + "\n")
+        environment["SPICE_USERINIT_DIR"] = str(folder)
+
+    log, errors = folder / f"{name}.log", folder / f"{name}.err"
+    try:
+        with log.open("w") as output, errors.open("w") as error_output:
+            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
+                                  stdout=output, stderr=error_output, stdin=subprocess.DEVNULL)
+    except OSError as failure:
+        raise error(f"ngspice cannot be started ({failure})") from None
+    text = log.read_text()
+    check_log(errors.read_text() + "\n" + text, log, error)
+    if done.returncode != 0:
+        raise error(f"ngspice exited with {done.returncode} (see {log})")
+    return text
