@@ -14,6 +14,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy
+
 from sameheightsynth import batch
 from sameheightsynth import rules as rules_module
 from sameheightsynth import template as template_module
@@ -51,7 +53,7 @@ RISE_FACTOR = 1e-3
 SIZE_TOLERANCE = 1
 
 HEADER = ("net", "role", "source", "sink", "sink_kind", "model", "width_um", "gate_c_f", "wire_c_f",
-          "load_c_f", "elmore_s", "problem")
+          "load_c_f", "elmore_s", "resistance_ohm", "problem")
 WIRED = ("input", "output", "internal")
 ROLES = (*WIRED, "diffusion")
 SINK_KINDS = {"pin": "pin", "g": "gate", "d": "drain", "s": "source"}
@@ -236,6 +238,7 @@ class Sink:
     width: float | None
     elmore: float
     line: int
+    resistance: float
 
 
 @dataclass
@@ -329,6 +332,9 @@ def read_report(path):
         wire_c = report_number(row["wire_c_f"], where, "wire_c_f")
         load_c = report_number(row["load_c_f"], where, "load_c_f")
         delay = report_number(row["elmore_s"], where, "elmore_s")
+        ohms = report_number(row["resistance_ohm"], where, "resistance_ohm")
+        if ohms == 0:
+            raise BenchError(f"{where}: sink {end} of net {name} has no resistance from its source")
 
         net = nets.setdefault(name, RouterNet(name, role, number, source, wire_c, load_c))
         if net.role != role:
@@ -341,7 +347,7 @@ def read_report(path):
             raise BenchError(f"{where}: net {name} names its source {source} as a sink")
         if any(sink.terminal == end for sink in net.sinks):
             raise BenchError(f"{where}: net {name} names the sink {end} twice")
-        net.sinks.append(Sink(end, row["model"], width, delay, number))
+        net.sinks.append(Sink(end, row["model"], width, delay, number, ohms))
     if not nets:
         raise BenchError(f"router report {path} has a header and no net")
     return nets
@@ -486,6 +492,29 @@ def nearest(start, nodes, resistors):
                 distance[other] = length + ohms
                 heapq.heappush(waiting, (length + ohms, other))
     return min(nodes, key=lambda node: (distance.get(node, math.inf), node))
+
+
+def effective_resistances(deck):
+    """{probe: resistance (ohm) from the source} of a net's resistors, the diagonal of G inverse with
+    the source held."""
+    index = {node: position for position, node in enumerate(deck.nodes)}
+    conductance = numpy.zeros((len(index), len(index)))
+    for element in deck.resistors:
+        i, j = (index[end] for end in element.ends)
+        if i == j:
+            continue
+        conductance[i, i] += 1 / element.value
+        conductance[j, j] += 1 / element.value
+        conductance[i, j] -= 1 / element.value
+        conductance[j, i] -= 1 / element.value
+    free = [node for node in deck.nodes if node != deck.source]
+    rows = [index[node] for node in free]
+    try:
+        inverse = numpy.linalg.inv(conductance[numpy.ix_(rows, rows)])
+    except numpy.linalg.LinAlgError:
+        raise BenchError(f"net {deck.name}: its resistors leave a node unjoined to the source") from None
+    found = {node: float(inverse[position, position]) for position, node in enumerate(free)}
+    return {probe: found[probe] for probe in deck.probes}
 
 
 def net_deck(net, nodes, resistors, capacitors, gates, source, probes):
@@ -753,6 +782,8 @@ class SinkResult:
     extracted: str
     router: float
     moment: float
+    router_ohm: float | None = None
+    extracted_ohm: float | None = None
 
 
 def read_bands(path, cell):
@@ -808,18 +839,21 @@ def cap_ratio(router, extracted, where):
     return router / extracted
 
 
-def pair(wired, moments):
+def pair(wired, moments, ohms):
     """SinkResults of a net. Interchangeable fingers are paired in ascending order of delay on both sides,
     the router's sinks by its Elmore figure and the extracted terminals by their ngspice moment."""
     net = wired.router.name
     moments = {wired.deck.source: 0.0, **moments}
+    ohms = {wired.deck.source: 0.0, **ohms}
     results = []
     if wired.pin_sink is not None:
-        results.append(SinkResult(net, "pin", net, wired.pin_sink.elmore, moments[net]))
+        results.append(SinkResult(net, "pin", net, wired.pin_sink.elmore, moments[net],
+                                  wired.pin_sink.resistance, ohms[net]))
     for group in wired.groups:
         sinks = sorted(group.sinks, key=lambda sink: (sink.elmore, str(sink.terminal)))
         candidates = sorted(group.candidates, key=lambda candidate: (moments[candidate.node], str(candidate)))
-        results += [SinkResult(net, str(sink.terminal), str(candidate), sink.elmore, moments[candidate.node])
+        results += [SinkResult(net, str(sink.terminal), str(candidate), sink.elmore, moments[candidate.node],
+                               sink.resistance, ohms[candidate.node])
                     for sink, candidate in zip(sinks, candidates)]
     return results
 
@@ -851,11 +885,26 @@ def figures(cell, results, caps, diffusion_moments, bands):
     return Figures(worst, ratio, cap_net, cap, max(errors))
 
 
-def judge(cell, wired, diffusion, wired_moments, diffusion_moments, bands):
+def resistance_figure(cell, results, band):
+    """The sink whose router resistance over the extracted one lies farthest towards the edge of the band."""
+    ratios = {}
+    for result in results:
+        if result.router_ohm is None or result.extracted_ohm is None:
+            raise BenchError(f"{cell} net {result.net} sink {result.sink}: no resistance to compare")
+        if result.extracted_ohm <= 0:
+            raise BenchError(f"{cell} net {result.net} sink {result.sink}: the extraction puts {result.extracted} "
+                             f"{result.extracted_ohm:.4g} ohm from the source, so no ratio is defined")
+        ratios[result] = result.router_ohm / result.extracted_ohm
+    if not ratios:
+        raise BenchError(f"{cell}: no sink, so the resistance ratio cannot be judged")
+    return farthest(ratios, band)
+
+
+def judge(cell, wired, diffusion, wired_moments, diffusion_moments, bands, wired_ohms):
     """The printed lines of one cell and its sink results."""
     lines, results, caps = [], [], {}
-    for net, moments in zip(wired, wired_moments):
-        found = pair(net, moments)
+    for net, moments, ohms in zip(wired, wired_moments, wired_ohms):
+        found = pair(net, moments, ohms)
         results += found
         deck = net.deck
         caps[net.router.name] = cap_ratio(net.router.wire_c, deck.wiring_c, f"{cell} net {net.router.name}")
@@ -875,11 +924,16 @@ def judge(cell, wired, diffusion, wired_moments, diffusion_moments, bands):
 
     chosen = figures(cell, results, caps, largest, bands)
     worst = chosen.worst
+    farthest_r, r_ratio = resistance_figure(cell, results, bands["ratio"])
     lines += [f"{cell} farthest from 1: net {worst.net} sink {worst.sink} ({worst.extracted}), "
               f"router {worst.router * 1e12:.4f} ps, ngspice {worst.moment * 1e12:.4f} ps, ratio {chosen.ratio:.4f}",
+              f"{cell} resistance farthest from 1: net {farthest_r.net} sink {farthest_r.sink} ({farthest_r.extracted}), "
+              f"router {farthest_r.router_ohm:.1f} ohm, extracted {farthest_r.extracted_ohm:.1f} ohm, "
+              f"ratio {r_ratio:.4f}",
               f"{cell}_ratio = {chosen.ratio:.6f}",
               f"{cell}_cap_ratio = {chosen.cap_ratio:.6f}",
-              f"{cell}_small_error_ps = {chosen.small_error:.6f}"]
+              f"{cell}_small_error_ps = {chosen.small_error:.6f}",
+              f"{cell}_r_ratio = {r_ratio:.6f}"]
     return lines, results
 
 
@@ -927,12 +981,13 @@ def bench_cell(name, extraction, root, reports, gate_c, options, folder):
 
     decks = [net.deck for net in wired] + [net.deck for net in diffusion]
     moments = simulate(name, decks, options, folder)
-    printed, results = judge(name, wired, diffusion, moments[:len(wired)], moments[len(wired):], bands)
+    ohms = [effective_resistances(net.deck) for net in wired]
+    printed, results = judge(name, wired, diffusion, moments[:len(wired)], moments[len(wired):], bands, ohms)
     with (Path(folder) / f"elmore_{name}.csv").open("w", newline="") as output:
         writer = csv.writer(output)
-        writer.writerow(("net", "sink", "extracted", "router_s", "ngspice_s"))
-        writer.writerows((result.net, result.sink, result.extracted, f"{result.router:.6g}", f"{result.moment:.6g}")
-                         for result in results)
+        writer.writerow(("net", "sink", "extracted", "router_s", "ngspice_s", "router_ohm", "extracted_ohm"))
+        writer.writerows((result.net, result.sink, result.extracted, f"{result.router:.6g}", f"{result.moment:.6g}",
+                          f"{result.router_ohm:.6g}", f"{result.extracted_ohm:.6g}") for result in results)
     return lines + printed
 
 

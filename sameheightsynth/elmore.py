@@ -14,7 +14,7 @@ from .netlist import POWER_PORTS
 
 CONDUCTORS = ("li1", "met1", "poly")
 FIELDS = ("net", "role", "source", "sink", "sink_kind", "model", "width_um", "gate_c_f", "wire_c_f",
-          "load_c_f", "elmore_s", "problem")
+          "load_c_f", "elmore_s", "resistance_ohm", "problem")
 SHEET_KEYS = {"li1": "li1.sheet_resistance", "met1": "met1.sheet_resistance", "poly": "poly.sheet_resistance"}
 CONTACT_KEYS = {"mcon": "mcon.contact_resistance", "poly": "licon1.poly.contact_resistance",
                 "ndiff": "licon1.ndiff.contact_resistance", "pdiff": "licon1.pdiff.contact_resistance"}
@@ -72,6 +72,7 @@ class Sink:
     width_um: float = 0.0
     gate_c: float = 0.0
     elmore: float = 0.0
+    resistance: float = 0.0  # effective, from the source
 
 
 @dataclass
@@ -122,8 +123,8 @@ class Network:
         self.find(key)
         self.caps[key] = self.caps.get(key, 0.0) + farads
 
-    def moments(self, source) -> dict:
-        """First moment of the step response at every node: G m = C 1 with the source held."""
+    def solved(self, source):
+        """Node index, conductance matrix with the source held, and the free rows."""
         roots = sorted({self.find(key) for key in self.parent})
         index = {root: position for position, root in enumerate(roots)}
         size = len(roots)
@@ -137,9 +138,6 @@ class Network:
             conductance[j, j] += g
             conductance[i, j] -= g
             conductance[j, i] -= g
-        charge = numpy.zeros(size)
-        for key, farads in self.caps.items():
-            charge[index[self.find(key)]] += farads
 
         held = index[self.find(source)]
         reached = self.reached(conductance, held)
@@ -147,10 +145,26 @@ class Network:
             lost = sorted(str(roots[i]) for i in range(size) if i not in reached)
             raise ElmoreError(f"no path from the source to {', '.join(lost[:3])}")
         free = [i for i in range(size) if i != held]
-        moment = numpy.zeros(size)
+        return index, conductance[numpy.ix_(free, free)], free
+
+    def moments(self, source) -> dict:
+        """First moment of the step response at every node: G m = C 1 with the source held."""
+        index, conductance, free = self.solved(source)
+        charge = numpy.zeros(len(index))
+        for key, farads in self.caps.items():
+            charge[index[self.find(key)]] += farads
+        moment = numpy.zeros(len(index))
         if free:
-            moment[free] = numpy.linalg.solve(conductance[numpy.ix_(free, free)], charge[free])
+            moment[free] = numpy.linalg.solve(conductance, charge[free])
         return {key: float(moment[index[self.find(key)]]) for key in self.parent}
+
+    def resistances(self, source) -> dict:
+        """Effective resistance from the source to every node, the diagonal of G inverse."""
+        index, conductance, free = self.solved(source)
+        resistance = numpy.zeros(len(index))
+        if free:
+            resistance[free] = numpy.diag(numpy.linalg.inv(conductance))
+        return {key: float(resistance[index[self.find(key)]]) for key in self.parent}
 
     @staticmethod
     def reached(conductance, start) -> set:
@@ -552,10 +566,12 @@ def net_delay(cell, net, role, parasitics, gate_capacitance, caps) -> NetDelay:
         sinks.append((Sink("pin", "pin"), node("li1", pin, "pin")))
 
     moments = network.moments(source_key)
+    resistances = network.resistances(source_key)
     for sink, key in sinks:
         if key not in moments:
             raise ElmoreError(f"{cell.name}: sink {sink.name} of {net} is off the drawn net")
         sink.elmore = moments[key]
+        sink.resistance = resistances[key]
     return NetDelay(net, role, source=source_name, wire_c=wire_c, sinks=[sink for sink, _ in sinks])
 
 
@@ -603,5 +619,5 @@ def csv_text(delays) -> str:
             writer.writerow([delay.net, delay.role, delay.source, sink.name, sink.kind, sink.model,
                              f"{sink.width_um:.3f}" if sink.model else "",
                              f"{sink.gate_c:.6e}", f"{delay.wire_c:.6e}", f"{delay.load_c:.6e}",
-                             f"{sink.elmore:.6e}", ""])
+                             f"{sink.elmore:.6e}", f"{sink.resistance:.6g}", ""])
     return out.getvalue()

@@ -91,6 +91,8 @@ def test_two_segment_net_by_hand(parasitics):
     assert hand == pytest.approx(0.3911e-12, rel=1e-3, abs=0)
     assert delay.wire_c == pytest.approx(0.5e-15, rel=1e-9, abs=0)
     assert delay.load_c == pytest.approx(0.5e-15 + GATE["nfet_01v8"] * 0.42, rel=1e-9, abs=0)
+    # two li1 steps, the contact and the poly slab in series
+    assert sink.resistance == pytest.approx(2 * 12.8 * 1000 / 170 + 152 + 48.2 * 715 / 150, rel=1e-9, abs=0)
 
 
 def test_two_segment_net_catches_twice_the_resistance_or_capacitance(parasitics):
@@ -116,12 +118,25 @@ def test_swapped_source_and_sink_differs():
     assert backward == pytest.approx(0.1e-12, rel=1e-9, abs=0)
 
 
+def test_resistance_in_both_directions_and_through_parallel_paths():
+    network = elmore.Network()
+    network.resistor("pin", "mid", 300.0)
+    network.resistor("mid", "end", 200.0)
+    network.resistor("mid", "end", 200.0)
+    network.capacitor("end", 1e-15)
+    assert network.resistances("pin")["end"] == pytest.approx(400.0, rel=1e-12, abs=0)
+    assert network.resistances("end")["pin"] == pytest.approx(400.0, rel=1e-12, abs=0)
+    assert network.resistances("pin")["pin"] == 0
+
+
 def test_network_off_the_source_fails():
     network = elmore.Network()
     network.resistor("a", "b", 10.0)
     network.capacitor("c", 1e-15)
     with pytest.raises(elmore.ElmoreError, match="no path from the source"):
         network.moments("a")
+    with pytest.raises(elmore.ElmoreError, match="no path from the source"):
+        network.resistances("a")
 
 
 def test_overlapping_rectangles_are_not_parallel_resistors(parasitics):
@@ -257,6 +272,7 @@ def test_report_lists_every_net_and_gate(cell):
             assert row["elmore_s"] == ""
             continue
         assert float(row["elmore_s"]) > 0 or row["sink_kind"] != "gate"
+        assert float(row["resistance_ohm"]) > 0
         assert float(row["load_c_f"]) >= float(row["wire_c_f"]) > 0
         assert (row["source"] == "pin") == (row["role"] == "input")
 

@@ -41,6 +41,14 @@ BY_HAND = {
 }
 NST_MOMENT = 0.004
 
+# Resistance from the source (ohm) along the same extraction: A__t1 = 1 k + 2 k, B__t2 = 50 + 300,
+# Y__t1 = 100 + 2 k + 400 and pin Y = 100 + 150.
+BY_HAND_OHMS = {
+    ("A", "MPa.0:g"): 1000, ("A", "MNa.0:g"): 3000,
+    ("B", "MNb.0:g"): 10, ("B", "MPb.0:g"): 150, ("B", "MPb.1:g"): 350,
+    ("Y", "pin"): 250, ("Y", "MPa.0:d"): 2500, ("Y", "MPb.1:d"): 2150, ("Y", "MPb.0:d"): 2350,
+}
+
 
 @pytest.fixture
 def project(tmp_path):
@@ -87,9 +95,19 @@ def figures(text):
     return {match[1]: match[2] for match in map(FIGURE.match, text.splitlines()) if match}
 
 
-def sink_moments(folder):
+def sink_moments(folder, column="ngspice_s", scale=1e12):
     with (folder / "run/elmore_case_nand2.csv").open() as table:
-        return {(row["net"], row["sink"]): float(row["ngspice_s"]) * 1e12 for row in csv.DictReader(table)}
+        return {(row["net"], row["sink"]): float(row[column]) * scale for row in csv.DictReader(table)}
+
+
+def with_column(text, column, change):
+    """The report with one numeric column of every sink row changed."""
+    rows = list(csv.reader(text.splitlines()))
+    position = rows[0].index(column)
+    for row in rows[1:]:
+        if row[position]:
+            row[position] = change(row[position])
+    return "\n".join(",".join(row) for row in rows) + "\n"
 
 
 def result(router_ps, moment_ps, net="A", sink="MNa.0:g"):
@@ -126,23 +144,86 @@ def test_command_on_the_hand_made_cell(project, tmp_path, capsys):
     assert float(values["case_nand2_small_error_ps"]) == pytest.approx(NST_MOMENT, rel=0.01)
     assert "case_nand2 net Y (output) from MNa.0:d (X0 drain):" in text
     assert "case_nand2 net nst (diffusion) from X0 source:" in text
+    assert values["case_nand2_r_ratio"] == "1.000000"
     assert [line.split(" = ")[0] for line in text.splitlines() if " = " in line] == [
-        "case_nand2_ratio", "case_nand2_cap_ratio", "case_nand2_small_error_ps"]
+        "case_nand2_ratio", "case_nand2_cap_ratio", "case_nand2_small_error_ps", "case_nand2_r_ratio"]
+
+
+def test_extracted_resistance_by_hand(project, tmp_path, capsys):
+    assert bench(project, tmp_path) == 0
+    assert sink_moments(tmp_path, "extracted_ohm", 1) == pytest.approx(BY_HAND_OHMS, rel=1e-9, abs=0)
+    assert sink_moments(tmp_path, "router_ohm", 1) == BY_HAND_OHMS
+
+
+def test_resistance_of_a_mesh_by_hand():
+    # 100 ohm from the source to each end of a 300 ohm bridge, and 200 ohm on to the far node from
+    # both ends: by symmetry no current crosses the bridge, so the far node sees (100 + 200) / 2
+    ends = [("S", "a", 100), ("S", "b", 100), ("a", "b", 300), ("a", "f", 200), ("b", "f", 200)]
+    resistors = [elmore.Element(f"R{number}", (first, second), ohms, number)
+                 for number, (first, second, ohms) in enumerate(ends)]
+    deck = elmore.NetDeck("n", ["S", "a", "b", "f"], resistors, [], [], "S", ["a", "f"], 0, 0, 0)
+    found = elmore.effective_resistances(deck)
+    # node a has no such symmetry, so it is held to the nodal equations written out here
+    conductance = numpy.array([[1 / 100 + 1 / 300 + 1 / 200, -1 / 300, -1 / 200],
+                               [-1 / 300, 1 / 100 + 1 / 300 + 1 / 200, -1 / 200],
+                               [-1 / 200, -1 / 200, 2 / 200]])
+    expected = numpy.diag(numpy.linalg.inv(conductance))
+    assert found == pytest.approx({"a": expected[0], "f": expected[2]}, rel=1e-12, abs=0)
+    assert found["f"] == pytest.approx(150, rel=1e-12, abs=0)
+
+
+def test_twice_the_router_resistance_leaves_the_resistance_band(project, tmp_path, capsys):
+    doubled = with_column(REPORT.read_text(), "resistance_ohm", lambda value: f"{2 * float(value):.6g}")
+    assert bench(project, tmp_path, doubled) == 0
+    out = capsys.readouterr().out
+    values = figures(out)
+    assert float(values["case_nand2_r_ratio"]) == pytest.approx(2, rel=1e-9)
+    assert abs(float(values["case_nand2_ratio"]) - 1) < 0.01
+
+
+@pytest.mark.parametrize("scale, inside", [(0.751, True), (1.329, True), (0.749, False), (1.331, False)])
+def test_resistance_ratio_at_the_band(scale, inside):
+    results = [elmore.SinkResult("A", "MNa.0:g", "X0 gate", 1e-12, 1e-12, scale * 1000, 1000),
+               elmore.SinkResult("A", "MPa.0:g", "X2 gate", 1e-12, 1e-12, 1000, 1000)]
+    chosen, ratio = elmore.resistance_figure("cell", results, BANDS["ratio"])
+    assert chosen.sink == "MNa.0:g" and ratio == pytest.approx(scale)
+    assert (LOW <= ratio <= HIGH) == inside
+
+
+@pytest.mark.parametrize("first", [0.8, 1.2])
+def test_farthest_resistance_ratio_in_both_orders(first):
+    results = [elmore.SinkResult("A", "MNa.0:g", "X0 gate", 1e-12, 1e-12, first * 100, 100),
+               elmore.SinkResult("A", "MPa.0:g", "X2 gate", 1e-12, 1e-12, (2 - first) * 100, 100)]
+    chosen, ratio = elmore.resistance_figure("cell", results, BANDS["ratio"])
+    assert ratio == pytest.approx(0.8) and chosen.sink == ("MNa.0:g" if first == 0.8 else "MPa.0:g")
+
+
+@pytest.mark.parametrize("router, extracted, phrase", [
+    (None, 100.0, r"no resistance to compare"), (100.0, None, r"no resistance to compare"),
+    (100.0, 0.0, r"0 ohm from the source, so no ratio is defined")])
+def test_resistance_that_cannot_be_compared_fails(router, extracted, phrase):
+    results = [elmore.SinkResult("A", "MNa.0:g", "X0 gate", 1e-12, 1e-12, router, extracted)]
+    with pytest.raises(BenchError, match=phrase):
+        elmore.resistance_figure("cell", results, BANDS["ratio"])
+
+
+def test_resistance_of_a_node_off_the_source_fails():
+    resistors = [elmore.Element("R0", ("S", "a"), 100.0, 1)]
+    deck = elmore.NetDeck("n", ["S", "a", "b"], resistors, [], [], "S", ["a", "b"], 0, 0, 0)
+    with pytest.raises(BenchError, match=r"net n: its resistors leave a node unjoined to the source"):
+        elmore.effective_resistances(deck)
 
 
 def test_twice_the_wire_resistance_leaves_the_band(project, tmp_path, capsys):
     # every moment is proportional to the resistances, so the router's figures double
-    rows = REPORT.read_text().splitlines()
-    doubled = [rows[0]]
-    for row in rows[1:]:
-        fields = row.split(",")
-        if fields[-2]:
-            fields[-2] = f"{2 * float(fields[-2]):.6g}"
-        doubled.append(",".join(fields))
-    assert bench(project, tmp_path, "\n".join(doubled) + "\n") == 0
-    ratio = float(figures(capsys.readouterr().out)["case_nand2_ratio"])
-    assert ratio == pytest.approx(2, rel=0.01)
-    assert not LOW <= ratio <= HIGH
+    doubled = with_column(REPORT.read_text(), "elmore_s", lambda value: f"{2 * float(value):.6g}")
+    doubled = with_column(doubled, "resistance_ohm", lambda value: f"{2 * float(value):.6g}")
+    assert bench(project, tmp_path, doubled) == 0
+    values = figures(capsys.readouterr().out)
+    for figure in ("case_nand2_ratio", "case_nand2_r_ratio"):
+        ratio = float(values[figure])
+        assert ratio == pytest.approx(2, rel=0.01)
+        assert not LOW <= ratio <= HIGH
 
 
 def test_swapped_source_and_sink_leave_the_band(project, tmp_path, capsys):
@@ -172,7 +253,7 @@ def test_source_among_interchangeable_fingers_is_the_one_nearest_the_pin(project
 def finger_group(router_figures):
     devices = [elmore.Transistor(name, "VPWR", gate, "Y", "VPB", "sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15, 0)
                for name, gate in (("X3", "B__t1"), ("X4", "B__t2"))]
-    sinks = [elmore.Sink(elmore.Terminal("MPb", index, "g"), "pfet_01v8_hvt", 1.0, figure, index)
+    sinks = [elmore.Sink(elmore.Terminal("MPb", index, "g"), "pfet_01v8_hvt", 1.0, figure, index, 100.0)
              for index, figure in enumerate(router_figures)]
     group = elmore.Group("gate", sinks, [elmore.Candidate(device, "g", device.gate) for device in devices])
     router = elmore.RouterNet("B", "input", 1, elmore.Terminal(None, None, "pin"), 2e-16, 3.43e-15, sinks)
@@ -186,13 +267,14 @@ def finger_group(router_figures):
 ])
 @pytest.mark.parametrize("moments", [{"B__t1": 0.27e-12, "B__t2": 0.53e-12}, {"B__t2": 0.53e-12, "B__t1": 0.27e-12}])
 def test_interchangeable_fingers_pair_by_delay(router_figures, pairs, moments):
-    results = elmore.pair(finger_group(router_figures), moments)
+    results = elmore.pair(finger_group(router_figures), moments, {"B__t1": 150.0, "B__t2": 350.0})
     assert {item.sink: item.extracted for item in results} == pairs
     assert all(item.router == item.moment for item in results)
 
 
 def test_interchangeable_fingers_pair_by_delay_in_the_extraction():
-    results = elmore.pair(finger_group((0.27e-12, 0.53e-12)), {"B__t1": 0.53e-12, "B__t2": 0.27e-12})
+    results = elmore.pair(finger_group((0.27e-12, 0.53e-12)), {"B__t1": 0.53e-12, "B__t2": 0.27e-12},
+                          {"B__t1": 150.0, "B__t2": 350.0})
     assert {item.sink: item.extracted for item in results} == {"MPb.0:g": "X4 gate", "MPb.1:g": "X3 gate"}
 
 
@@ -352,14 +434,14 @@ def test_source_that_cannot_be_matched_fails(project, tmp_path, capsys, no_ngspi
 
 
 def test_gate_named_by_no_sink_fails(project, tmp_path, capsys, no_ngspice):
-    text = changed(REPORT.read_text(), "B,input,pin,MNb.0:g,gate,nfet_01v8,0.42,6.3e-16,2e-16,3.43e-15,6.3e-15,\n", "")
+    text = changed(REPORT.read_text(), "B,input,pin,MNb.0:g,gate,nfet_01v8,0.42,6.3e-16,2e-16,3.43e-15,6.3e-15,10,\n", "")
     assert bench(project, tmp_path, text) == 1
     assert ("extracted X1 (sky130_fd_pr__nfet_01v8 w=0.42) has its gate on the net, and no sink of the report "
             "names it") in failure(capsys)
 
 
 def test_net_with_resistors_missing_from_the_report_fails(project, tmp_path, capsys, no_ngspice):
-    assert bench(project, tmp_path, changed(REPORT.read_text(), "nst,diffusion,,,,,,,,,,\n", "")) == 1
+    assert bench(project, tmp_path, changed(REPORT.read_text(), "nst,diffusion,,,,,,,,,,,\n", "")) == 1
     assert "extracted net nst has resistors and the report does not list it" in failure(capsys)
 
 
@@ -428,14 +510,22 @@ def test_missing_report_fails(project, tmp_path, capsys, no_ngspice):
     assert re.search(r"router report .*case_nand2.elmore.csv cannot be read", failure(capsys))
 
 
-HEADER_LINE = "net,role,source,sink,sink_kind,model,width_um,gate_c_f,wire_c_f,load_c_f,elmore_s,problem\n"
+HEADER_LINE = ("net,role,source,sink,sink_kind,model,width_um,gate_c_f,wire_c_f,load_c_f,elmore_s,resistance_ohm,"
+               "problem\n")
 
 
 @pytest.mark.parametrize("old, new, phrase", [
     (HEADER_LINE, HEADER_LINE.replace("elmore_s", "elmore_ps"), r"case_nand2.elmore.csv:1: header"),
-    (",3.43e-15,5.69e-12,\n", ",3.43e-15,5.69e-1x2,\n", r"case_nand2.elmore.csv:3: elmore_s '5.69e-1x2' is not a number"),
-    (",3.43e-15,5.69e-12,\n", ",3.43e-15,\n", r"case_nand2.elmore.csv:3: 11 fields, not 12"),
-    (",3.43e-15,5.69e-12,\n", ",3.43e-15,5.69e-12,no contact\n",
+    (",3.43e-15,5.69e-12,3000,\n", ",3.43e-15,5.69e-1x2,3000,\n",
+     r"case_nand2.elmore.csv:3: elmore_s '5.69e-1x2' is not a number"),
+    (",3.43e-15,5.69e-12,3000,\n", ",3.43e-15,5.69e-12,\n", r"case_nand2.elmore.csv:3: 12 fields, not 13"),
+    (",3.43e-15,5.69e-12,3000,\n", ",3.43e-15,5.69e-12,3k,\n",
+     r"case_nand2.elmore.csv:3: resistance_ohm '3k' is not a number"),
+    (",3.43e-15,5.69e-12,3000,\n", ",3.43e-15,5.69e-12,,\n",
+     r"case_nand2.elmore.csv:3: resistance_ohm '' is not a number"),
+    (",3.43e-15,5.69e-12,3000,\n", ",3.43e-15,5.69e-12,0,\n",
+     r"case_nand2.elmore.csv:3: sink MNa.0:g of net A has no resistance from its source"),
+    (",3.43e-15,5.69e-12,3000,\n", ",3.43e-15,5.69e-12,3000,no contact\n",
      r"case_nand2.elmore.csv:3: the router could not model net A: no contact"),
     ("A,input,pin,MNa.0:g,", "A,inout,pin,MNa.0:g,", r"case_nand2.elmore.csv:3: unknown role 'inout'"),
     ("MNa.0:d,MPa.0:d,drain,", "MNa.0:d,MPa.0:d,diffusion,", r"case_nand2.elmore.csv:8: unknown sink_kind 'diffusion'"),
@@ -446,8 +536,9 @@ HEADER_LINE = "net,role,source,sink,sink_kind,model,width_um,gate_c_f,wire_c_f,l
     ("MNa.0:d,MPa.0:d,drain,", "MNa.0:d,MPb.1:d,drain,", r":10: net Y names the sink MPb.1:d twice"),
     ("MNa.0:d,MPa.0:d,drain,", "MNa.0:d,MPa.0,drain,", r":8: 'MPa.0' is neither pin nor a finger terminal"),
     ("MNa.0:d,MPa.0:d,drain,,,0,", "MNa.0:d,MPa.0:d,drain,,,1e-15,", r":8: drain sink MPa.0:d gives a model"),
-    ("nst,diffusion,,,,,,,,,", "nst,diffusion,,,,,,,,,1e-15", r":11: diffusion net nst gives elmore_s"),
-    ("nst,diffusion,,,,,,,,,", "Y,diffusion,,,,,,,,,", r":11: net Y has a second row"),
+    ("nst,diffusion,,,,,,,,,,", "nst,diffusion,,,,,,,,,1e-15,", r":11: diffusion net nst gives elmore_s"),
+    ("nst,diffusion,,,,,,,,,,", "nst,diffusion,,,,,,,,,,100", r":11: diffusion net nst gives resistance_ohm"),
+    ("nst,diffusion,,,,,,,,,,", "Y,diffusion,,,,,,,,,,", r":11: net Y has a second row"),
     (",1.3e-15,1.5e-15,3.43e-15,3.43e-12", ",1.3e-15,-1.5e-15,3.43e-15,3.43e-12", r":2: wire_c_f -1.5e-15 is negative"),
 ])
 def test_garbled_report_fails(project, tmp_path, capsys, no_ngspice, old, new, phrase):
@@ -577,7 +668,7 @@ def test_real_input_net_against_a_direct_solution(tmp_path):
     pin = elmore.Terminal(None, None, "pin")
     gated = [("MNnora", "nfet_01v8", 0.42), ("MPnora", "pfet_01v8_hvt", 1.0), ("MNaoia", "nfet_01v8", 0.65),
              ("MPaoia", "pfet_01v8_hvt", 1.0)]
-    sinks = [elmore.Sink(elmore.Terminal(device, 0, "g"), model, width, 0.0, line)
+    sinks = [elmore.Sink(elmore.Terminal(device, 0, "g"), model, width, 0.0, line, 1.0)
              for line, (device, model, width) in enumerate(gated)]
     net = elmore.RouterNet("A", "input", 1, pin, 1e-15, 5e-15, sinks)
     gates = elmore.read_gate_capacitance(GATES)
