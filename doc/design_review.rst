@@ -344,15 +344,23 @@ says that the part is not built yet. "make check" is the test command of the REA
      - ``tests/test_elmore_bench.py`` (1.331 and 0.7505 in both orders, and missing or garbled
        limits).
    * - 43
-     - The extracted net that the Elmore bench simulates keeps nodes only at device terminals,
-       contacts and branches, and carries each net's capacitance in four equal parts at a few of
-       those nodes. Where wire capacitance dominates, the ngspice moment then differs from the
-       router's distributed one by up to about two times (paoi of sa_xor2_1 reads 0.40 ps in the
-       extraction against the router's 0.20 ps over the same 1.2 kOhm between its contacts).
+     - The rc netlist of ``signoff extract`` drops the inner nodes of Magic's extresist network
+       and carries each net's capacitance in four equal parts at a few of the remaining nodes,
+       none at some driving terminals where Magic put nearly half of it. Where wire capacitance
+       dominates, the ngspice moment then differs from the router's distributed one by up to
+       about two times (paoi of sa_xor2_1 reads 0.40 ps on signoff's netlist, 0.21 ps on Magic's
+       own nodes and 0.20 ps in the router), and the mirror-image nets paoi0 and paoi1 of
+       sa_eq2_1 read 0.006 and 0.35 ps.
      - medium
-     - None in the router: from pin to gate its resistance is 0.99 to 1.06 of the extracted
-       network's at all 48 gates of the input nets and its wiring capacitance 0.84 to 0.97 of the
-       extraction's, and lumping its capacitance the same way would only copy the extraction's
-       approximation. The six Elmore rows that miss stay listed in signoff/pending with their
-       figures.
-     - The elmore rows of signoff's spec check (listed misses).
+     - None in the router, whose capacitance stays on the route. The six Elmore ratio and
+       small-error rows are tool rows in signoff/pending. While they stand, the bench prints the
+       router's resistance from each source to each sink over the extracted network's, which
+       does not depend on where capacitance is placed, and signoff/cells.toml judges it in the
+       elmore_r rows with the Elmore band (0.78 to 0.83 on the four central cells). On Magic's
+       own nodes the outputs of sa_xor2_1 and sa_cmpgt_1 still read 0.67 and 0.52, because
+       Magic spreads capacitance by tile area and gives the far pfet drain diffusion a large
+       share.
+     - The elmore_r rows of signoff's spec check; ``tests/test_elmore_bench.py`` (resistance by
+       hand on the case cell and on a bridge, twice the router's resistance, the band's edges,
+       the farthest sink in both orders, a sink with no extracted resistance); the tool rows of
+       the elmore rows.

@@ -203,17 +203,58 @@ The resistance and the total capacitance agree. From pin to gate the router's re
 from pin A of sa_cmpgt_1 to MNgta, 406 against 385 ohm from pin B of sa_xor2_1 to MNaoib), by a
 one-off script on the build of 519143a that solved both resistor networks with numpy and is not
 committed, and every wired net's capacitance is 0.84 to 0.97 of the extraction's (the bench's cap
-ratio). The ratio rows miss on nets where wire capacitance dominates, because
-of where the extraction puts it. The extracted net keeps nodes only at device terminals, contacts
-and branches, and carries each net's capacitance in four equal parts at a few of them. On Y of
-sa_xnor2_1 half of it sits on the diffusion side of the 585 ohm pfet contact that drives the net,
-and none at the pin, so the pin reads 0.14 ps where the router, with the route's capacitance on
-the route, gives 0.24 ps. On paoi of sa_xor2_1 the two contacts are 1.2 kOhm apart with no node
-between them, so the route's capacitance sits at one end behind the whole resistance (0.40 ps),
-where the router's distributed line gives about half (0.20 ps). On A of sa_cmpgt_1, whose
-resistance agrees within 1%, MPgta's gate still reads 0.62 of the extraction for the same reason.
-Copying that lumping into the router would only copy the approximation, so the six rows that miss
-are listed in signoff/pending with their figures (design review 43).
+ratio). The ratio rows miss on nets where wire capacitance dominates, because of where the
+extraction puts it.
+
+`signoff extract` runs Magic's extresist and then rewrites its network. It drops the inner
+nodes that carry no terminal (a star of three resistors becomes a triangle) and puts each net's
+capacitance in four equal shares on a few of the remaining nodes. Magic itself had spread the
+capacitance over every node of its network (flat.res.ext and the rc flat.spice beside it). On paoi
+of sa_xor2_1 the driving terminal and the contact pair are 1.2 kOhm apart with no node between
+them. Magic puts 149 of the net's 310 aF on the driving terminal, and signoff's netlist puts none
+there, so every share sits behind the whole resistance. The moment at the far terminal reads
+0.40 ps on signoff's netlist and 0.21 ps on Magic's nodes, and the router gives 0.20 ps. The two
+mirror-image nets paoi0 and paoi1 of sa_eq2_1 show the same thing. They read 0.006 ps and
+0.35 ps on signoff's netlist (all the capacitance on one side of the 1.26 kOhm resistor, the
+source on the near side of one and the far side of the other), and 0.173 and 0.178 ps on Magic's
+nodes. So the six Elmore ratio and small-error rows are tool rows in signoff/pending.
+
+We measured the same bench on Magic's own nodes with a one-off script, not committed, on the
+netlists of the signoff run of 4fd33cb. It takes Magic's rc network and places each net's
+capacitance (the total of signoff's netlist) on its nodes in proportion to Magic's node
+capacitance:
+
+| Cell | Ratio on Magic's nodes | Small-net error |
+|---|---|---|
+| sa_xor2_1 | 0.67 (X, MPaoic's drain) | 0.0004 ps |
+| sa_xnor2_1 | 1.28 (pin Y) | 0.0013 ps |
+| sa_eq2_1 | 0.85 (paoi0) | 0.0008 ps |
+| sa_cmpgt_1 | 0.52 (GT_out, MPgto's drain) | 0.019 ps |
+
+Every input and inner net is then within the band. The outputs of sa_xor2_1 and sa_cmpgt_1 are
+not, and that is Magic's approximation, not the route. Magic spreads a net's capacitance over its
+nodes by the area of the tiles around each node, whatever their layer, so the 0.27 um2 of pfet
+drain diffusion at the far end of X takes 131 aF, where the li1 and met1 that carry the
+capacitance run mostly between the nfet contact and the pin. Copying either placement into the
+router would only copy an approximation.
+
+While the tool rows stand, the bench also prints the router's resistance from each source to each
+sink over the extracted network's (the diagonal of the inverse of its conductance matrix with the
+source held), paired with the same sinks as the moments. Resistance does not depend on where the
+capacitance is placed, and with the capacitance ratio rows it holds both halves of each moment.
+signoff/cells.toml judges it in the rows elmore_r_CELL with the band of the Elmore rows:
+
+| Cell | Resistance ratio (farthest from 1) |
+|---|---|
+| sa_xor2_1 | 0.82 (X, MPaoic's drain, 1068 against 1300 ohm) |
+| sa_xnor2_1 | 0.83 (inand, MPnanda's source) |
+| sa_eq2_1 | 0.78 (pin X, 629 against 810 ohm) |
+| sa_cmpgt_1 | 0.80 (GT_out, MPgto's drain) |
+
+The farthest sinks are all diffusion terminals of output or inner nets, where the router's
+resistance is 0.78 to 0.83 of the extraction's. The router feeds a terminal straight across the
+finger from one contact, and the extraction's path through the diffusion is longer. The gap is
+inside the band, and it is the next thing to look at if these rows tighten (design review 43).
 
 ## What the tests hold
 
