@@ -19,6 +19,9 @@ TEMPERATURE = 25
 SUPPLY = 1.8
 LENGTH = 0.15
 WIDTH = 1.0
+
+# gate lengths (um) at which devices are measured for the sizer, the router and the length study
+LENGTHS = (0.15, 0.16, 0.17, 0.18, 0.20, 0.25, 0.30, 0.50, 1.0)
 MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8_hvt"}
 LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 
