@@ -5,7 +5,7 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 from .geometry import Rect
-from .placer import ROWS, Placement
+from .placer import ROWS, Placement, halves
 
 POWER = {"nfet": "VGND", "pfet": "VPWR"}
 
@@ -106,38 +106,42 @@ def draw_contacts(drawing, tech, row, net, x, low, high):
 
 def draw_row(drawing, placement: Placement, tech, row):
     columns, xs = placement.columns, placement.xs
-    half = tech.gate_length // 2
     end = tech.diff_end
     step = tech.poly_diff_space
     rows = Row(row, tech)
-    contact_offset = half + tech.licon_gate_space + tech.licon // 2
+    contact_offset = tech.licon_gate_space + tech.licon // 2
+
+    def line(index):
+        """Left and right edge of the column's gate line in this row."""
+        left, right = halves(columns[index].slot(row).finger.l)
+        return xs[index] - left, xs[index] + right
 
     for index, column in enumerate(columns):
         slot = column.slot(row)
         if slot is None:
             continue
-        x = xs[index]
+        x0, x1 = line(index)
         low, high = rows.span(slot.finger.w)
-        channel = Rect(x - half, low, x + half, high)
+        channel = Rect(x0, low, x1, high)
         drawing.add("diff", channel, None)
         drawing.channels.append((column.gate, channel))
         drawing.fingers.append((slot.finger, channel))
 
         # left end
         if index == 0 or placement.gaps[row][index - 1].kind in ("break", "open"):
-            drawing.add("diff", Rect(x - half - end, low, x - half, high), slot.left)
-            draw_contacts(drawing, tech, row, slot.left, x - contact_offset, low, high)
+            drawing.add("diff", Rect(x0 - end, low, x0, high), slot.left)
+            draw_contacts(drawing, tech, row, slot.left, x0 - contact_offset, low, high)
         # right end
         if index == len(columns) - 1 or placement.gaps[row][index].kind in ("break", "open"):
-            drawing.add("diff", Rect(x + half, low, x + half + end, high), slot.right)
-            draw_contacts(drawing, tech, row, slot.right, x + contact_offset, low, high)
+            drawing.add("diff", Rect(x1, low, x1 + end, high), slot.right)
+            draw_contacts(drawing, tech, row, slot.right, x1 + contact_offset, low, high)
 
     # shared diffusion between neighbours, stepped where the widths differ
     for index, gap in enumerate(placement.gaps[row]):
         if gap.kind not in ("contacted", "shared"):
             continue
         left, right = columns[index].slot(row), columns[index + 1].slot(row)
-        x0, x1 = xs[index] + half, xs[index + 1] - half
+        x0, x1 = line(index)[1], line(index + 1)[0]
         left_span, right_span = rows.span(left.finger.w), rows.span(right.finger.w)
         net = gap.net
         if left.finger.w == right.finger.w:
@@ -158,18 +162,24 @@ def draw_row(drawing, placement: Placement, tech, row):
 
 
 def draw_poly(drawing, placement: Placement, tech):
-    half = tech.gate_length // 2
     pad_w, pad_h = tech.pad_size
     pad_y0 = tech.pad_centre_y - pad_h // 2
     pad_y1 = pad_y0 + pad_h
     for index, column in enumerate(placement.columns):
         x = placement.xs[index]
-        low, high = pad_y0, pad_y1
+        parts = {}
         if column.nfet is not None:
-            low = tech.nfet_bottom - tech.poly_endcap
+            parts["nfet"] = (halves(column.nfet.finger.l), tech.nfet_bottom - tech.poly_endcap, pad_y1)
         if column.pfet is not None:
-            high = tech.pfet_top + tech.poly_endcap
-        drawing.add("poly", Rect(x - half, low, x + half, high), column.gate)
+            parts["pfet"] = (halves(column.pfet.finger.l), pad_y0, tech.pfet_top + tech.poly_endcap)
+        if len(parts) == 2 and parts["nfet"][0] != parts["pfet"][0]:
+            # the line changes width inside the pad bar, which covers the jog
+            parts["nfet"] = (parts["nfet"][0], parts["nfet"][1], tech.pad_centre_y)
+            parts["pfet"] = (parts["pfet"][0], tech.pad_centre_y, parts["pfet"][2])
+        elif len(parts) == 2:
+            parts = {"both": (parts["nfet"][0], parts["nfet"][1], parts["pfet"][2])}
+        for (left, right), low, high in parts.values():
+            drawing.add("poly", Rect(x - left, low, x + right, high), column.gate)
     for group in placement.pads:
         drawing.add("poly", Rect(group.x0, pad_y0, group.x1, pad_y1), group.net)
         size = tech.licon

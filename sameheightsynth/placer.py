@@ -83,6 +83,18 @@ class PadGroup:
     x1: int = 0
 
 
+def halves(length: int) -> tuple:
+    """Left and right half of a gate line about its centre, each on the 5 nm grid."""
+    left = length // 2 // 5 * 5
+    return left, length - left
+
+
+def band_halves(column: Column) -> tuple:
+    """Half-widths of a column's poly in the pad band, where the parts of both rows meet."""
+    parts = [halves(slot.finger.l) for slot in (column.nfet, column.pfet) if slot is not None]
+    return max(left for left, _ in parts), max(right for _, right in parts)
+
+
 def row_graph(fingers) -> networkx.MultiGraph:
     graph = networkx.MultiGraph()
     for finger in fingers:
@@ -122,13 +134,20 @@ def gap_between(left: Slot | None, right: Slot | None, usage) -> Gap:
     return Gap("contacted", left.right)
 
 
-def gap_pitch(gap: Gap, tech, left: Slot | None = None, right: Slot | None = None) -> int:
-    pitch = {"contacted": tech.contacted_pitch, "shared": tech.shared_pitch,
-             "break": tech.break_pitch, "open": tech.open_pitch}[gap.kind]
-    if gap.kind in ("contacted", "shared") and left.finger.w != right.finger.w:
+def gap_pitch(gap: Gap, tech, row: str, left: Column, right: Column) -> int:
+    """Gate centre to gate centre across one row's gap, from the two gate lines that face it.
+
+    A column with no finger in the row faces the gap with its poly in the pad band."""
+    left_slot, right_slot = left.slot(row), right.slot(row)
+    facing_left = halves(left_slot.finger.l)[1] if left_slot else band_halves(left)[1]
+    facing_right = halves(right_slot.finger.l)[0] if right_slot else band_halves(right)[0]
+    rule = {"contacted": tech.contacted_pitch, "shared": tech.shared_pitch,
+            "break": tech.break_pitch, "open": tech.open_pitch}[gap.kind]
+    pitch = rule(facing_left, facing_right)
+    if gap.kind in ("contacted", "shared") and left_slot.finger.w != right_slot.finger.w:
         # the diffusion steps where the widths differ: the short gate keeps poly.4 to the
         # taller part, and the tall gate keeps the poly.7 overhang beside its full width
-        pitch = max(pitch, tech.stepped_pitch)
+        pitch = max(pitch, tech.stepped_pitch(facing_left, facing_right))
     return pitch
 
 
@@ -174,7 +193,7 @@ class Search:
         pitch = 0
         for row in ROWS:
             gap = gap_between(previous.slot(row), column.slot(row), self.usage)
-            pitch = max(pitch, gap_pitch(gap, self.tech, previous.slot(row), column.slot(row)))
+            pitch = max(pitch, gap_pitch(gap, self.tech, row, previous, column))
         return pitch
 
     def run(self, limit=64, slack=0):
@@ -292,7 +311,7 @@ class BlockSearch:
         self.cost = Search(fingers, ports, tech, self.usage).step_cost
         # a stage order a little longer than its least can still win at its ends, where it
         # shares diffusion with its neighbour instead of breaking
-        slack = tech.break_pitch - tech.shared_pitch
+        slack = tech.break_slack
         self.variants = []
         groups = blocks(fingers)
         per_block = max(per_stage, 4 * per_stage // len(groups))
@@ -363,11 +382,16 @@ class BlockSearch:
         return found
 
 
+def pad_window(column: Column, pad_w: int) -> tuple:
+    """Pad centre offsets from a gate centre at which the pad and the gate line cover one another."""
+    left, right = band_halves(column)
+    half = pad_w // 2
+    return min(right - half, half - left), max(right - half, half - left)
+
+
 def place_pads(columns, xs, tech):
     """Poly pads in the npc band, each as far left as its neighbours allow; returns groups and the pushed gate centres."""
     pad_w, _ = tech.pad_size
-    half_line = tech.gate_length // 2
-    reach = (pad_w - tech.gate_length) // 2
     groups = []
     for index, column in enumerate(columns):
         if groups and groups[-1].net == column.gate and groups[-1].last == index - 1:
@@ -378,53 +402,53 @@ def place_pads(columns, xs, tech):
     xs = list(xs)
     previous_x1 = None
     for group in groups:
+        first, last = columns[group.first], columns[group.last]
         if previous_x1 is not None:
-            least_line = previous_x1 + tech.poly_space + half_line
+            least_line = previous_x1 + tech.poly_space + band_halves(first)[0]
             if xs[group.first] < least_line:
                 shift = least_line - xs[group.first]
                 for index in range(group.first, len(xs)):
                     xs[index] += shift
-        lowest = xs[group.first] - reach
+        lowest = xs[group.first] + pad_window(first, pad_w)[0]
         if previous_x1 is not None:
             lowest = max(lowest, previous_x1 + tech.poly_space + pad_w // 2)
-        highest = xs[group.last] + reach
+        highest = xs[group.last] + pad_window(last, pad_w)[1]
         if lowest > highest:
             shift = lowest - highest
             for index in range(group.first, len(xs)):
                 xs[index] += shift
-            highest = xs[group.last] + reach
+            highest = xs[group.last] + pad_window(last, pad_w)[1]
         group.x = lowest
-        group.x0 = min(xs[group.first] - half_line, group.x - pad_w // 2)
-        group.x1 = max(xs[group.last] + half_line, group.x + pad_w // 2)
+        group.x0 = min(xs[group.first] - band_halves(first)[0], group.x - pad_w // 2)
+        group.x1 = max(xs[group.last] + band_halves(last)[1], group.x + pad_w // 2)
         previous_x1 = group.x1
 
-    centre_pads(groups, xs, tech)
+    centre_pads(groups, columns, xs, tech)
     return groups, xs
 
 
-def centre_pads(groups, xs, tech):
+def centre_pads(groups, columns, xs, tech):
     """Move each pad towards the middle of its gates, as far as its neighbours allow.
 
     The leftmost positions set the width; pads pushed hard left would close the li1
     channels beside the gates, so the router gets them back here. The last pad stays."""
     pad_w, _ = tech.pad_size
-    half_line = tech.gate_length // 2
-    reach = (pad_w - tech.gate_length) // 2
 
     def extent(group, x):
-        return (min(xs[group.first] - half_line, x - pad_w // 2),
-                max(xs[group.last] + half_line, x + pad_w // 2))
+        return (min(xs[group.first] - band_halves(columns[group.first])[0], x - pad_w // 2),
+                max(xs[group.last] + band_halves(columns[group.last])[1], x + pad_w // 2))
 
     upper = [0] * len(groups)
     upper[-1] = groups[-1].x
     for index in range(len(groups) - 2, -1, -1):
         group = groups[index]
         following_x0 = extent(groups[index + 1], upper[index + 1])[0]
-        upper[index] = min(xs[group.last] + reach, following_x0 - tech.poly_space - pad_w // 2)
+        upper[index] = min(xs[group.last] + pad_window(columns[group.last], pad_w)[1],
+                           following_x0 - tech.poly_space - pad_w // 2)
 
     previous_x1 = None
     for index, group in enumerate(groups):
-        lowest = xs[group.first] - reach
+        lowest = xs[group.first] + pad_window(columns[group.first], pad_w)[0]
         if previous_x1 is not None:
             lowest = max(lowest, previous_x1 + tech.poly_space + pad_w // 2)
         wanted = (xs[group.first] + xs[group.last]) // 2 // 5 * 5
@@ -448,17 +472,25 @@ def estimate_wiring(columns, gaps, xs) -> int:
 def lay_out(columns, usage, tech, ports) -> Placement:
     gaps = {row: [gap_between(a.slot(row), b.slot(row), usage) for a, b in zip(columns, columns[1:])]
             for row in ROWS}
-    edge = tech.edge_margin
-    open_edge = tech.gate_length // 2 + snap_up(tech.poly_space // 2)
-    first = max(edge if columns[0].slot(row) else open_edge for row in ROWS)
+
+    def margin(column, side):
+        # the diffusion end and half of difftap.3 where the row reaches the edge, and half of
+        # poly.2 beside the poly in the pad band
+        found = [tech.open_edge(band_halves(column)[side])]
+        for row in ROWS:
+            slot = column.slot(row)
+            if slot is not None:
+                found.append(tech.edge_margin(halves(slot.finger.l)[side]))
+        return max(found)
+
+    first = margin(columns[0], 0)
     xs = [first]
     for index in range(1, len(columns)):
-        pitch = max(gap_pitch(gaps[row][index - 1], tech, columns[index - 1].slot(row), columns[index].slot(row))
-                    for row in ROWS)
+        pitch = max(gap_pitch(gaps[row][index - 1], tech, row, columns[index - 1], columns[index]) for row in ROWS)
         xs.append(xs[-1] + pitch)
     pads, xs = place_pads(columns, xs, tech)
 
-    last = max(edge if columns[-1].slot(row) else open_edge for row in ROWS)
+    last = margin(columns[-1], 1)
     content = max(xs[-1] + last, pads[-1].x1 + snap_up(tech.poly_space // 2))
     width = -(-content // tech.site) * tech.site
     slack = (width - content) // 2 // 5 * 5

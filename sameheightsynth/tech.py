@@ -32,7 +32,6 @@ class Tech:
     met1_tracks: dict
 
     # front end
-    gate_length: int
     poly_width: int
     poly_space: int
     poly_diff_space: int
@@ -63,35 +62,41 @@ class Tech:
     m1_enclosure_end: int
     m1_area: int
 
-    @property
-    def contacted_pitch(self) -> int:
-        return self.gate_length + 2 * self.licon_gate_space + self.licon
+    # Gate pitches take the half-lengths of the two gate lines that face each other across the
+    # gap: the right half of the left gate and the left half of the right one.
 
-    @property
-    def shared_pitch(self) -> int:
-        return self.gate_length + self.poly_space
+    def contacted_pitch(self, left: int, right: int) -> int:
+        return left + 2 * self.licon_gate_space + self.licon + right
 
-    @property
-    def stepped_pitch(self) -> int:
-        return self.gate_length + self.poly_diff_space + self.diff_extension
+    def shared_pitch(self, left: int, right: int) -> int:
+        return left + self.poly_space + right
+
+    def stepped_pitch(self, left: int, right: int) -> int:
+        return left + self.poly_diff_space + self.diff_extension + right
 
     @property
     def diff_end(self) -> int:
         """Diffusion past a gate edge at the end of an island, with its contact."""
         return max(self.diff_extension, self.licon_gate_space + self.licon + self.diff_enclosure)
 
-    @property
-    def break_pitch(self) -> int:
-        return self.gate_length + 2 * self.diff_end + self.diff_space
+    def break_pitch(self, left: int, right: int) -> int:
+        return left + 2 * self.diff_end + self.diff_space + right
+
+    def open_pitch(self, left: int, right: int) -> int:
+        return left + self.diff_end + self.poly_diff_space + right
 
     @property
-    def open_pitch(self) -> int:
-        return self.gate_length + self.diff_end + self.poly_diff_space
+    def break_slack(self) -> int:
+        """How much longer a break is than a shared gap between the same two gates."""
+        return 2 * self.diff_end + self.diff_space - self.poly_space
 
-    @property
-    def edge_margin(self) -> int:
+    def edge_margin(self, half: int) -> int:
         """First gate centre from the cell edge when its row starts there."""
-        return self.gate_length // 2 + self.diff_end + snap_up(self.diff_space // 2)
+        return half + self.diff_end + snap_up(self.diff_space // 2)
+
+    def open_edge(self, half: int) -> int:
+        """First gate centre from the cell edge when its row is empty there."""
+        return half + snap_up(self.poly_space // 2)
 
     @property
     def pad_size(self) -> tuple:
@@ -127,7 +132,6 @@ def load(rules_path=None, template_path=None) -> Tech:
         npc=pair(row.npc),
         li_tracks={axis: pair(track) for axis, track in row.li1_tracks.items()},
         met1_tracks={axis: pair(track) for axis, track in row.met1_tracks.items()},
-        gate_length=nm(0.15),
         poly_width=value("poly.1a"),
         poly_space=value("poly.2"),
         poly_diff_space=value("poly.4"),

@@ -6,7 +6,7 @@ from sameheightsynth import rules, tech as tech_module, template
 from sameheightsynth.folder import Finger, FoldLimits, fold
 from sameheightsynth.netlist import Device, Subckt, read_cell
 from sameheightsynth.placer import (
-    Gap, PlaceError, Slot, gap_between, gap_pitch, least_paths, net_usage, place,
+    Column, Gap, PlaceError, Slot, gap_between, gap_pitch, least_paths, net_usage, place,
 )
 
 CELLS = Path(__file__).resolve().parents[1] / "cells"
@@ -23,12 +23,23 @@ def limits():
     return FoldLimits.from_template(template.load(), rules.load())
 
 
-def finger(kind, name, gate, drain, source, w=420, index=0):
-    return Finger(name, index, kind, gate, drain, source, BULKS[kind], w, 150)
+def finger(kind, name, gate, drain, source, w=420, index=0, l=150):
+    return Finger(name, index, kind, gate, drain, source, BULKS[kind], w, l)
 
 
-def slot(w, left="a", right="b"):
-    return Slot(finger("nfet", f"M{w}", "g", left, right, w), left, right)
+def slot(w, left="a", right="b", l=150, kind="nfet"):
+    return Slot(finger(kind, f"M{w}", "g", left, right, w, l=l), left, right)
+
+
+def nfet_column(nfet_slot):
+    return Column("g", nfet_slot, None)
+
+
+def pitch(gap, tech, left, right):
+    """Pitch across the nfet row between two columns, a None slot being a pfet-only column."""
+    columns = [nfet_column(item) if item is not None else Column("g", None, slot(1000, kind="pfet"))
+               for item in (left, right)]
+    return gap_pitch(gap, tech, "nfet", *columns)
 
 
 def kit_cell(name, limits):
@@ -56,12 +67,12 @@ def test_six_contacted_gates(tech):
     assert all(gap.kind == "contacted" for row in best.gaps.values() for gap in row)
 
     for left, right in zip(best.xs, best.xs[1:]):
-        assert right - left >= tech.contacted_pitch
+        assert right - left >= tech.contacted_pitch(75, 75) == 430
     for left, right in zip(best.pads, best.pads[1:]):
         assert right.x0 - left.x1 >= tech.poly_space == 210
 
     pad_width, _ = tech.pad_size
-    half_line = tech.gate_length // 2
+    half_line = 75
     for group in best.pads:
         assert group.first == group.last
         x = best.xs[group.first]
@@ -126,7 +137,7 @@ def test_sharing_only_on_one_net(tech, limits, name):
 @pytest.mark.parametrize("name", ["sa_xor2_1", "sa_xnor2_1"])
 def test_pads_cover_their_gates(tech, limits, name):
     cell, fingers = kit_cell(name, limits)
-    half_line = tech.gate_length // 2
+    half_line = 75
     for placement in place(fingers, cell.ports, tech):
         xs = placement.xs
         for group in placement.pads:
@@ -176,16 +187,16 @@ def test_gap_between():
 @pytest.mark.parametrize("kind, plain", [("contacted", 430), ("shared", 360)])
 def test_stepped_pitch_both_orders(tech, kind, plain):
     gap = Gap(kind, "b")
-    assert gap_pitch(gap, tech, slot(420), slot(420)) == plain
-    assert gap_pitch(gap, tech, slot(650), slot(650)) == plain
-    assert gap_pitch(gap, tech, slot(420), slot(650)) == 475
-    assert gap_pitch(gap, tech, slot(650), slot(420)) == 475
-    assert gap_pitch(gap, tech, slot(645), slot(650)) == 475
+    assert pitch(gap, tech, slot(420), slot(420)) == plain
+    assert pitch(gap, tech, slot(650), slot(650)) == plain
+    assert pitch(gap, tech, slot(420), slot(650)) == 475
+    assert pitch(gap, tech, slot(650), slot(420)) == 475
+    assert pitch(gap, tech, slot(645), slot(650)) == 475
 
 
 def test_break_and_open_pitch_ignore_widths(tech):
-    assert gap_pitch(Gap("break", None), tech, slot(420), slot(650)) == 950
-    assert gap_pitch(Gap("open", None), tech, None, slot(650)) == 490
+    assert pitch(Gap("break", None), tech, slot(420), slot(650)) == 950
+    assert pitch(Gap("open", None), tech, None, slot(650)) == 490
 
 
 def two_gates(kind, second_left="b", second_w=420):
@@ -201,7 +212,7 @@ def test_worse_row_sets_pitch(tech, broken, whole):
     best = place(fingers, ["nb", "pb"], tech)[0]
     assert best.gaps[broken][0].kind == "break"
     assert best.gaps[whole][0].kind == "contacted"
-    assert best.xs[1] - best.xs[0] == tech.break_pitch
+    assert best.xs[1] - best.xs[0] == tech.break_pitch(75, 75) == 950
 
 
 @pytest.mark.parametrize("tall, even", [("nfet", "pfet"), ("pfet", "nfet")])
@@ -209,7 +220,7 @@ def test_stepped_row_sets_pitch(tech, tall, even):
     fingers = two_gates(tall, second_w=650) + two_gates(even)
     best = place(fingers, [], tech)[0]
     assert best.gaps[tall][0].kind == best.gaps[even][0].kind == "shared"
-    assert best.xs[1] - best.xs[0] == tech.stepped_pitch
+    assert best.xs[1] - best.xs[0] == tech.stepped_pitch(75, 75) == 475
 
 
 # kit-like cells
