@@ -7,6 +7,8 @@ from dataclasses import dataclass
 
 from . import devices, router
 from .devices import Drawing, Shape, Terminal
+from .flat import BuildError, Cell, build_flat, metal_faults
+from .folder import fold
 from .geometry import Rect
 from .netlist import POWER_PORTS, Subckt
 from .placer import Placement
@@ -170,9 +172,6 @@ def join(subckt, pieces, order, flips, tech, between, gap=0):
 def build(subckt, groups, tech, limits, limit=64):
     """The flat router cannot untangle a compare slice in one piece: its knots are local to a
     stage, but every failed try costs the whole cell. Built block by block, the tries stay cheap."""
-    from .cell import BuildError, Cell, build_flat, metal_faults
-    from .folder import fold
-
     blocks = block_subckts(subckt, groups)
     pieces = []
     tried = rip_ups = 0
