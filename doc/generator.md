@@ -82,6 +82,11 @@ whole cell. So a cell of more than one block is built in two steps:
    A net between blocks keeps its blocks' pieces and is joined from access point to access
    point, where each block kept room for exactly that via.
 
+sameheightsynth/cell.py reads the CDL, folds it and splits it into blocks. A cell of one block
+goes to sameheightsynth/flat.py, which places, draws and routes it and checks the drawn metal. A
+cell of several goes to sameheightsynth/compose.py, which builds each block with flat.py and then
+joins them. Neither flat.py nor compose.py imports cell.py, so the imports run one way only.
+
 The block orders (every order of the blocks, each either way round) are tried by their
 estimated wiring, twelve of them, and then the same twelve with an empty site between blocks.
 Blocks abut as cells do, since each keeps its diffusion 0.135 um and its metal half a spacing
@@ -265,6 +270,7 @@ inside the band, and it is the next thing to look at if these rows tighten (desi
 | tests/test_folder.py | 0.65, 0.655, 0.835 and 0.84 um nfets, the 0.38 um finger and its model reason |
 | tests/test_netlist.py | the CDL reader on the kit's excerpt and on every bad input |
 | tests/test_compose.py | stages and blocks of the central cells, block ports, a block set either way round, the wiring estimate |
+| tests/test_build_imports.py | flat.py loads neither compose.py nor cell.py, compose.py does not load cell.py, no import inside a function, cell.py's names unchanged |
 | tests/test_sizer.py | the 3 and 5.33 split, the stack rule on a NAND3 and a NOR2, the beta limit, the band rounding, a missing or garbled strength.json, the strength check and its reciprocal, every CDL width against the sizer's |
 | tests/test_versus_kit.py | the delay, energy and leakage bench's parsing and picks, on ngspice output excerpts, and one real leakage run |
 | tests/test_bench_cells.py | the one-core build benchmark's reading of the layout report |
