@@ -14,7 +14,11 @@ finger, and the poly of the column runs through the npc band where its contact p
 (licon centred at y 1.16 um). Pairing is by gate signal, so a gate with more fingers in one
 row gets extra columns with poly over that row only.
 
-Neighbouring columns are as close as the rule table allows for what lies between them:
+Each finger keeps the gate length of its CDL line. A gate line is split about the column's
+centre into a left and a right half on the 5 nm grid (0.155 um becomes 0.075 and 0.08 um).
+Neighbouring columns are as close as the rule table allows for what lies between them, where
+L is the right half of the left gate plus the left half of the right gate, both in the row of
+the gap. The pitches below are those at 0.15 um:
 
 | Between two gates | Pitch (um) | Rules |
 |---|---|---|
@@ -25,7 +29,23 @@ Neighbouring columns are as close as the rule table allows for what lies between
 | a finger on one side only | 0.49 | L + 0.265 + poly.4 |
 
 The stepped pitch is there because the taller finger must keep the 0.25 um poly.7 overhang
-along its whole width, while the step must stay 0.075 um (poly.4) from the shorter gate.
+along its whole width, while the step must stay 0.075 um (poly.4) from the shorter gate. The
+column pitch is the larger of the two rows' pitches. A column with no finger in a row faces
+that row's gap with its poly in the pad band, which is as wide as the wider of its two parts.
+
+Where the nfet and the pfet of one column have different lengths, the line is drawn as two
+rectangles that meet at the pad centre (y 1.16 um), so the width changes inside the poly pad
+bar, which covers both. Over each row and between the row and the bar the line keeps its
+finger's length, so poly.4, poly.7 and licon.11 are met in the row as they are at 0.15 um.
+A pad may sit wherever the pad and the gate line cover one another: up to 0.06 um off the
+centre of a 0.15 um gate, and inside the line where the line is wider than the 0.27 um pad.
+tests/test_gate_length.py holds every gap at 0.15 and 1.0 um on both sides exactly at its rule
+(the drawn spacing passes a KLayout check at the rule and fails one 5 nm wider), and the
+columns with a longer nfet or pfet to one polygon that passes poly.1a.
+
+Two test cells in tests/cases/lengths are built and checked by signoff's drawn checks with
+their own configuration (tests/cases/lengths/lengths.toml, run by hand as its first lines say).
+len_nand2_1 has its pfets at 0.25 um and len_inv2_1 its nfets at 0.18 um under 0.15 um pfets.
 
 The placer first cuts the cell into stages, the groups of devices joined through diffusion
 other than the rails, and merges related stages into blocks of at most 12 fingers. Two stages
