@@ -67,6 +67,9 @@ def fold_device(cell: str, device, limits: FoldLimits) -> list[Finger]:
     total = nm(device.w)
     if total % GRID:
         raise FoldError(f"{cell}: {device.name}: W {device.w} um is off the {um(GRID)} um grid")
+    length = nm(device.l)
+    if length % GRID:
+        raise FoldError(f"{cell}: {device.name}: L {device.l} um is off the {um(GRID)} um grid")
     tallest = limits.max_width[kind]
     least = limits.min_width[kind]
     count = max(1, math.ceil(total / tallest))
@@ -84,7 +87,7 @@ def fold_device(cell: str, device, limits: FoldLimits) -> list[Finger]:
     for copy in range(device.m):
         for width in widths:
             fingers.append(Finger(device.name, len(fingers), kind, device.gate, device.drain,
-                                  device.source, device.bulk, width, nm(device.l)))
+                                  device.source, device.bulk, width, length))
     return fingers
 
 

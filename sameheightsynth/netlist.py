@@ -5,6 +5,9 @@ from dataclasses import dataclass, field
 from decimal import Decimal
 from pathlib import Path
 
+from .bins import BinError
+from .bins import load as load_bins
+
 MODEL_PREFIX = "sky130_fd_pr__"
 MODELS = {"nfet_01v8": "nfet", "pfet_01v8_hvt": "pfet"}
 DIRECTIONS = ("I", "O", "B")
@@ -17,6 +20,7 @@ POWER_PORTS = ("VGND", "VNB", "VPB", "VPWR")
 NFET_MODEL_MIN_WIDTH = 0.42
 MIN_WIDTH = {"nfet": NFET_MODEL_MIN_WIDTH, "pfet": 0.42}
 MIN_LENGTH = 0.15
+GRID_NM = 5
 
 # A netlist written for a scale option (w=790000u l=150000u) reads as metres here; no
 # cell of ours needs a device this large, so it is taken as a unit error.
@@ -82,13 +86,20 @@ class Subckt:
         return self.nets() - set(self.ports)
 
 
-def read_cdl(path, min_width=None, min_length=MIN_LENGTH):
+def read_cdl(path, min_width=None, min_length=MIN_LENGTH, models=None):
+    """{name: Subckt} of a CDL file. Every device must fit a bin of the kit's combined models
+    (models, read from $PDK_ROOT when not given)."""
     widths = dict(MIN_WIDTH)
     if min_width:
         unknown = set(min_width) - set(widths)
         if unknown:
             raise ValueError(f"min_width takes nfet and pfet, not {', '.join(sorted(unknown))}")
         widths.update(min_width)
+    if models is None:
+        try:
+            models = load_bins()
+        except BinError as error:
+            raise NetlistError(path, None, f"cannot check device sizes against the model bins: {error}") from None
 
     text = _read_text(path)
     if not text.strip():
@@ -139,8 +150,8 @@ def read_cdl(path, min_width=None, min_length=MIN_LENGTH):
                 if key in seen:
                     raise ValueError(f"device {fields[0]} already defined on line {seen[key]}")
                 seen[key] = number
-                cell.devices.append(_device(fields, note, number, widths, min_length))
-        except ValueError as error:
+                cell.devices.append(_device(fields, note, number, widths, min_length, models))
+        except (ValueError, BinError) as error:
             raise NetlistError(path, number, str(error)) from None
 
     if cell is not None:
@@ -227,7 +238,7 @@ def _pininfo(items, cell):
         cell.pininfo[pin] = direction.upper()
 
 
-def _device(fields, note, number, widths, min_length):
+def _device(fields, note, number, widths, min_length, models):
     name = fields[0]
     nodes, params = [], {}
     for token in fields[1:]:
@@ -260,8 +271,9 @@ def _device(fields, note, number, widths, min_length):
             raise ValueError(f"device {name} has no {key}=")
 
     kind = MODELS[model]
-    w = float(_number(params.pop("w"), "w", name))
-    l = float(_number(params.pop("l"), "l", name))
+    exact_w = _number(params.pop("w"), "w", name)
+    exact_l = _number(params.pop("l"), "l", name)
+    w, l = float(exact_w), float(exact_l)
     m = _count(params.pop("m", "1"), "m", name) * _count(params.pop("mult", "1"), "mult", name)
     if w < widths[kind]:
         if kind == "nfet" and w < NFET_MODEL_MIN_WIDTH:
@@ -275,7 +287,25 @@ def _device(fields, note, number, widths, min_length):
         if value > MAX_SIZE:
             raise ValueError(f"{kind} {name} {key} {value:g} um is over {MAX_SIZE:g} um: check the unit "
                              "(a netlist written for a scale option reads as metres)")
+    if exact_l * 1000 % GRID_NM:
+        raise ValueError(f"{kind} {name} L {l:g} um is off the {GRID_NM / 1000:g} um grid")
+    _check_bins(models, MODEL_PREFIX + model, kind, name, exact_w * 1000, exact_l * 1000)
     return Device(name, model, kind, *nodes[:4], w, l, m, params, number, note)
+
+
+def _check_bins(models, model, kind, name, width_nm, length_nm):
+    """ngspice stops with "could not find a valid modelname" on a device that no bin holds."""
+    if not models.covers_length(model, length_nm):
+        spans = " and ".join(f"{_um(low)} to {_um(high)} um" for low, high in models.lengths(model))
+        raise ValueError(f"{kind} {name} L {_um(length_nm)} um is outside every bin of {model} ({spans}), "
+                         f"so ngspice would report \"could not find a valid modelname\"")
+    if not models.holding(model, width_nm, length_nm):
+        raise ValueError(f"{kind} {name} W {_um(width_nm)} um at L {_um(length_nm)} um is in no bin of {model}, "
+                         f"so ngspice would report \"could not find a valid modelname\"")
+
+
+def _um(value_nm):
+    return f"{float(value_nm) / 1000:g}"
 
 
 def _number(text, key, name):

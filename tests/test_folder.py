@@ -13,8 +13,8 @@ def limits():
     return FoldLimits.from_template(template.load(), rules.load())
 
 
-def device(kind, w, m=1, name="M1"):
-    return Device(name, MODELS.get(kind, kind), kind, "d", "g", "s", BULKS.get(kind, "b"), w, 0.15, m)
+def device(kind, w, m=1, name="M1", l=0.15):
+    return Device(name, MODELS.get(kind, kind), kind, "d", "g", "s", BULKS.get(kind, "b"), w, l, m)
 
 
 def widths(kind, w, limits, m=1):
@@ -127,6 +127,17 @@ def test_fold_of_empty_cell_is_empty(limits):
 @pytest.mark.parametrize("w", [0.652, 0.423, 0.838])
 def test_width_off_grid(limits, w):
     assert "off the 0.005 um grid" in fold_message("nfet", w, limits)
+
+
+@pytest.mark.parametrize("l", [0.152, 0.253])
+def test_length_off_grid(limits, l):
+    with pytest.raises(FoldError, match=rf"cell: M1: L {l} um is off the 0.005 um grid"):
+        fold_device("cell", device("nfet", 0.65, l=l), limits)
+
+
+def test_fingers_keep_the_length(limits):
+    fingers = fold_device("cell", device("pfet", 2.0, l=0.25), limits)
+    assert [(finger.w, finger.l) for finger in fingers] == [(1000, 250), (1000, 250)]
 
 
 @pytest.mark.parametrize("w", [0.0, -0.42])

@@ -2,11 +2,13 @@ from pathlib import Path
 
 import pytest
 
+from sameheightsynth import bins
 from sameheightsynth.netlist import (
     MIN_LENGTH, MIN_WIDTH, NFET_MODEL_MIN_WIDTH, Device, NetlistError, Subckt, _number, read_cdl, read_cell,
 )
 
 CASES = Path(__file__).parent / "cases" / "cdl"
+MODELS = Path(__file__).parent / "cases" / "bins" / "models.spice"
 KIT = Path(__file__).parent / "fixtures" / "cdl" / "sky130_fd_sc_hd_excerpt.cdl"
 KIT_PARAMS = {"sa": "0.265", "sb": "0.265", "sd": "0.28", "topography": "normal", "area": "0.063", "perim": "1.14"}
 
@@ -134,7 +136,13 @@ def test_at_limits():
 
 def test_at_largest_size():
     cell = read_cell(CASES / "size_100.cdl")
-    assert [(d.w, d.l) for d in cell.devices] == [(100.0, 0.15), (0.42, 100.0)]
+    assert [(d.w, d.l) for d in cell.devices] == [(100.0, 0.15), (0.42, 20.2)]
+
+
+def test_lengths_in_the_model_bins():
+    cell = read_cell(CASES / "lengths_binned.cdl")
+    assert [(d.name, d.l) for d in cell.devices] == [
+        ("MN0", 0.15), ("MN1", 0.18), ("MN2", 0.25), ("MN3", 20.0), ("MP0", 0.25), ("MP1", 20.2)]
 
 
 @pytest.mark.parametrize("name, line, phrase", [
@@ -147,6 +155,10 @@ def test_at_largest_size():
     ("width_scaled.cdl", 4, "W 790000 um is over 100 um: check the unit"),
     ("width_100005.cdl", 5, "W 100.005 um is over 100 um"),
     ("length_100005.cdl", 4, "L 100.005 um is over 100 um"),
+    ("length_25.cdl", 4, "nfet MN0 L 25 um is outside every bin of sky130_fd_pr__nfet_01v8 (0.15 to 20.2 um)"),
+    ("length_25.cdl", 4, 'ngspice would report "could not find a valid modelname"'),
+    ("length_20205.cdl", 5, "pfet MP0 L 20.205 um is outside every bin of sky130_fd_pr__pfet_01v8_hvt"),
+    ("length_0152.cdl", 4, "nfet MN0 L 0.152 um is off the 0.005 um grid"),
 ])
 def test_under_limit(name, line, phrase):
     check_error(name, line, phrase)
@@ -158,21 +170,88 @@ def test_pfet_reason_is_not_the_model_bin():
     assert "modelname" not in caught.value.reason
 
 
-def test_limit_overrides():
-    assert read_cell(CASES / "nfet_w0380.cdl", min_width={"nfet": 0.36}).devices[0].w == 0.38
-    assert read_cell(CASES / "length_0145.cdl", min_length=0.14).devices[0].l == 0.145
+def wide_models(folder):
+    """A model file whose one bin per device goes down to 0.14 um long and 0.36 um wide."""
+    cards = []
+    for model, kind in (("nfet_01v8", "nmos"), ("pfet_01v8_hvt", "pmos")):
+        cards += [f".subckt sky130_fd_pr__{model} d g s b", f".model wide_{model}.1 {kind}",
+                  "+ lmin = 1.4E-7 lmax = 2.02E-5 wmin = 3.6E-7 wmax = 1.01E-3", f".ends sky130_fd_pr__{model}"]
+    path = folder / "wide.spice"
+    path.write_text("\n".join(cards) + "\n")
+    return bins.read(str(path))
+
+
+def test_limit_overrides(tmp_path):
+    models = wide_models(tmp_path)
+    assert read_cell(CASES / "nfet_w0380.cdl", min_width={"nfet": 0.36}, models=models).devices[0].w == 0.38
+    assert read_cell(CASES / "length_0145.cdl", min_length=0.14, models=models).devices[0].l == 0.145
+    with pytest.raises(NetlistError, match="nfet MN0 L 0.15 um is under the 0.2 um minimum"):
+        read_cdl(CASES / "at_limits.cdl", min_length=0.2)
     with pytest.raises(NetlistError, match="pfet MP0 W 0.42 um is under the 0.5 um minimum"):
         read_cdl(CASES / "at_limits.cdl", min_width={"pfet": 0.5})
     with pytest.raises(ValueError, match="nfet and pfet"):
         read_cdl(CASES / "at_limits.cdl", min_width={"nmos": 0.42})
 
 
+# A lower minimum does not pass a size that no model bin holds.
+@pytest.mark.parametrize("name, limits, phrase", [
+    ("nfet_w0380.cdl", {"min_width": {"nfet": 0.36}},
+     "nfet MN0 W 0.38 um at L 0.15 um is in no bin of sky130_fd_pr__nfet_01v8"),
+    ("length_0145.cdl", {"min_length": 0.14}, "nfet MN0 L 0.145 um is outside every bin"),
+])
+def test_overrides_stop_at_the_model_bins(name, limits, phrase):
+    check_error(name, 4, phrase, **limits)
+
+
+# model bins of a hand-written model file
+
+def test_sizes_in_the_bins_of_a_model_file():
+    cell = read_cell(CASES / "bins_case.cdl", models=bins.read(str(MODELS)))
+    assert [(d.w, d.l) for d in cell.devices] == [(0.42, 0.25), (1.0, 0.3), (0.42, 1.0), (0.42, 2.0), (1.0, 0.5)]
+
+
+@pytest.mark.parametrize("name, line, phrase", [
+    ("bins_narrow.cdl", 5, "nfet MN1 W 0.995 um at L 0.255 um is in no bin of sky130_fd_pr__nfet_01v8, so ngspice"),
+    ("bins_gap.cdl", 5, "nfet MN1 L 0.505 um is outside every bin of sky130_fd_pr__nfet_01v8 "
+                        "(0.15 to 0.5 um and 1 to 2 um)"),
+])
+def test_sizes_outside_the_bins_of_a_model_file(name, line, phrase):
+    check_error(name, line, phrase, models=bins.read(str(MODELS)))
+
+
+def test_model_missing_from_the_model_file_fails(tmp_path):
+    text = MODELS.read_text()
+    start = text.index(".subckt  sky130_fd_pr__pfet_01v8_hvt")
+    end = text.index(".ends sky130_fd_pr__pfet_01v8_hvt")
+    path = tmp_path / "models.spice"
+    path.write_text(text[:start] + text[end + len(".ends sky130_fd_pr__pfet_01v8_hvt"):])
+    check_error("at_limits.cdl", 5, "models.spice has no .subckt sky130_fd_pr__pfet_01v8_hvt",
+                models=bins.read(str(path)))
+
+
+@pytest.mark.parametrize("text, phrase", [
+    (None, "cannot read model file"),
+    ("* models\n", "holds no .subckt"),
+    (".subckt sky130_fd_pr__nfet_01v8 d g s b\n.model case.1 nmos\n+ lmin = 1.5E-7 lmax = x\n.ends\n",
+     "lmax = x of .model case.1 is not a number"),
+])
+def test_kit_without_usable_models_fails(tmp_path, monkeypatch, text, phrase):
+    root = tmp_path / "nokit"
+    if text is not None:
+        path = root / bins.MODEL_FILE
+        path.parent.mkdir(parents=True)
+        path.write_text(text)
+    monkeypatch.setenv("PDK_ROOT", str(root))
+    check_error("at_limits.cdl", None, "cannot check device sizes against the model bins: ")
+    check_error("at_limits.cdl", None, phrase)
+
+
 # errors
 
-def check_error(name, line, phrase):
+def check_error(name, line, phrase, **limits):
     path = CASES / name
     with pytest.raises(NetlistError) as caught:
-        read_cdl(path)
+        read_cdl(path, **limits)
     error = caught.value
     assert error.path == str(path)
     assert error.line == line
