@@ -16,8 +16,9 @@ TROUBLE = re.compile(r"(?i)\berror\b|\bfatal\b|\bwarning\b|abort|timestep too sm
 
 
 def run(text, folder, deck, error) -> str:
-    """Write the deck into folder, run ngspice on it with one thread and return what it printed.
-    Raises error when ngspice is missing or exits non-zero."""
+    """Write the deck into folder, run ngspice on it with one thread and return what it printed,
+    its standard output and then its standard error. Raises error when ngspice is missing or exits
+    non-zero."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise error("ngspice is not on the PATH")
@@ -25,12 +26,16 @@ def run(text, folder, deck, error) -> str:
     folder.mkdir(parents=True, exist_ok=True)
     (folder / deck).write_text(text)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
+
+    # The two streams are read apart: ngspice buffers its standard output into a pipe, and a model
+    # warning on standard error would otherwise land in the middle of an echoed value.
     done = subprocess.run([ngspice, "-b", deck], cwd=folder, env=environment,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (folder / "ngspice.log").write_text(done.stdout)
+                          stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    printed = done.stdout + ("\n" if done.stdout and not done.stdout.endswith("\n") else "") + done.stderr
+    (folder / "ngspice.log").write_text(printed)
     if done.returncode != 0:
         raise error(f"ngspice exited with {done.returncode}, see {folder / 'ngspice.log'}")
-    return done.stdout
+    return printed
 
 
 def marked_values(text, mark, names, trouble, error) -> dict:
