@@ -1,4 +1,4 @@
-"""Gate capacitance per um of width of the nfet and the hvt pfet, from one generated ngspice deck."""
+"""Gate capacitance per um of width of the nfet and the hvt pfet at each length, from one generated ngspice deck."""
 
 from __future__ import annotations
 
@@ -7,11 +7,12 @@ import json
 import math
 import re
 import sys
+from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
 from . import batch
 from .layout import replace_atomically
-from .strength import StrengthError, model_library, spice_options
+from .strength import LENGTHS, StrengthError, model_library, spice_options
 
 CORNER = "tt"
 TEMPERATURE = 25
@@ -56,11 +57,21 @@ def tag(device, width) -> str:
     return f"{device}_w{width:g}"
 
 
+def other_lengths() -> list[float]:
+    """The lengths measured at W = 1 um beside the L = 0.15 um pair of widths."""
+    return [length for length in LENGTHS if length != LENGTH]
+
+
+def length_tag(device, length) -> str:
+    return f"{device}_l{round(length * 1000)}"
+
+
 def value_names() -> list[str]:
     names = []
     for device in DEVICES:
-        for width in WIDTHS:
-            names += [f"{tag(device, width)}_charge", f"{tag(device, width)}_end_current"]
+        tags = [tag(device, width) for width in WIDTHS] + [length_tag(device, length) for length in other_lengths()]
+        for name in tags:
+            names += [f"{name}_charge", f"{name}_end_current"]
         names += [f"{device}_ac_{index:02d}" for index in range(POINTS)]
     return names
 
@@ -75,20 +86,23 @@ def deck(library, options) -> str:
         "",
         f"Vdd vdd 0 {SWING}",
     ]
-    control = [".control", "set num_threads=1", f"tran {STEP:g} {STOP:g}"]
-    end_at = STOP - 10 * STEP
+    # The other lengths ramp in a second window, after the 0.15 um pair has settled. A gate held
+    # still sets no time step, so the pair's steps, and its figures, are those of a deck without them.
+    control = [".control", "set num_threads=1", f"tran {STEP:g} {2 * STOP:g}"]
     for device, (model, rail, start) in DEVICES.items():
         rail_node = "0" if rail == 0 else "vdd"
         end = SWING - start
         lines += ["", f"* {device}, source, drain and bulk at {rail:g} V, gate from {start:g} to {end:g} V"]
-        for width in WIDTHS:
-            name = tag(device, width)
-            small_signal = " ac 1" if width == WIDTHS[0] else ""
-            lines.append(f"V{name} g_{name} 0 dc {start:g} "
-                         f"pwl(0 {start:g} {RAMP_AT:g} {start:g} {RAMP_AT + RAMP:g} {end:g}){small_signal}")
-            lines.append(f"X{name} {rail_node} g_{name} {rail_node} {rail_node} {model} w={width:g} l={LENGTH}")
-            control += [f"meas tran {name}_charge integ i(V{name}) from=0 to={STOP:g}",
-                        f"meas tran {name}_end_current find i(V{name}) at={end_at:g}",
+        sizes = [(tag(device, width), width, LENGTH, 0.0) for width in WIDTHS]
+        sizes += [(length_tag(device, length), WIDTHS[0], length, STOP) for length in other_lengths()]
+        for name, width, length, shift in sizes:
+            small_signal = " ac 1" if name == tag(device, WIDTHS[0]) else ""
+            held = f"{shift:g} {start:g} " if shift else ""
+            lines.append(f"V{name} g_{name} 0 dc {start:g} pwl(0 {start:g} {held}{shift + RAMP_AT:g} {start:g} "
+                         f"{shift + RAMP_AT + RAMP:g} {end:g}){small_signal}")
+            lines.append(f"X{name} {rail_node} g_{name} {rail_node} {rail_node} {model} w={width:g} l={length:g}")
+            control += [f"meas tran {name}_charge integ i(V{name}) from={shift:g} to={shift + STOP:g}",
+                        f"meas tran {name}_end_current find i(V{name}) at={shift + STOP - 10 * STEP:g}",
                         f'echo "{MARK} {name}_charge $&{name}_charge"',
                         f'echo "{MARK} {name}_end_current $&{name}_end_current"']
 
@@ -132,22 +146,37 @@ def trapezoid(biases, values) -> float:
                for index in range(len(biases) - 1))
 
 
+def per_um_by_charge(values, name, width) -> float:
+    charge = abs(values[f"{name}_charge"])
+    if charge == 0:
+        raise GateCapacitanceError(f"{name}: the gate took no charge")
+    residual = abs(values[f"{name}_end_current"]) * (STOP - RAMP_AT - RAMP)
+    if residual > RESIDUAL * charge:
+        raise GateCapacitanceError(f"{name}: the gate current had not settled at the end "
+                                   f"({values[f'{name}_end_current']:.3g} A)")
+    return charge / SWING / width
+
+
+def check_rising(device, table):
+    """The intrinsic part grows with L and the overlap does not change, so C per um must rise."""
+    lengths = sorted(table, key=float)
+    for shorter, longer in zip(lengths, lengths[1:]):
+        if table[longer] <= table[shorter]:
+            raise GateCapacitanceError(f"{device}: {table[longer]:.4g} F/um at L = {longer} um is no "
+                                       f"more than {table[shorter]:.4g} F/um at L = {shorter} um")
+
+
 def figures(values) -> dict:
     """Per-um figures of each device from the parsed values, after the checks."""
     biases = gate_biases()
     devices = {}
     for device, (model, rail, start) in DEVICES.items():
-        per_um = {}
-        for width in WIDTHS:
-            name = tag(device, width)
-            charge = abs(values[f"{name}_charge"])
-            if charge == 0:
-                raise GateCapacitanceError(f"{name}: the gate took no charge")
-            residual = abs(values[f"{name}_end_current"]) * (STOP - RAMP_AT - RAMP)
-            if residual > RESIDUAL * charge:
-                raise GateCapacitanceError(f"{name}: the gate current had not settled at the end "
-                                           f"({values[f'{name}_end_current']:.3g} A)")
-            per_um[width] = charge / SWING / width
+        per_um = {width: per_um_by_charge(values, tag(device, width), width) for width in WIDTHS}
+        by_length = {f"{LENGTH:g}": per_um[WIDTHS[0]]}
+        for length in other_lengths():
+            by_length[f"{length:g}"] = per_um_by_charge(values, length_tag(device, length), WIDTHS[0])
+        by_length = dict(sorted(by_length.items(), key=lambda item: float(item[0])))
+        check_rising(device, by_length)
 
         narrow, wide = WIDTHS
         width_deviation = check_agreement(per_um[narrow], per_um[wide], WIDTH_WINDOW,
@@ -172,6 +201,7 @@ def figures(values) -> dict:
         devices[device] = {
             "model": model,
             "f_per_um": per_um[narrow],
+            "f_per_um_by_length": by_length,
             "ac_f_per_um": ac_per_um,
             "deviation": ac_deviation,
             "rail_v": rail,
@@ -197,6 +227,7 @@ def measure(config, folder, pdk_root=None) -> dict:
     devices = figures(parse_results(run_ngspice(deck(library, options), folder)))
     return {
         "length_um": LENGTH,
+        "lengths_um": sorted(LENGTHS),
         "corner": CORNER,
         "temperature_c": TEMPERATURE,
         "swing_v": SWING,
@@ -204,6 +235,8 @@ def measure(config, folder, pdk_root=None) -> dict:
         "method": {
             "charge": f"gate ramped over {RAMP * 1e9:g} ns, i(Vgate) integrated to {STOP * 1e9:g} ns, "
                       f"C = |Q| / {SWING:g} V / W",
+            "by_length": f"by charge at W = {WIDTHS[0]:g} um, the other lengths ramped and integrated over a "
+                         f"second {STOP * 1e9:g} ns from {STOP * 1e9:g} ns; the {LENGTH:g} um entry is f_per_um",
             "small_signal": f"-imag(i(Vgate)) / omega at {FREQUENCY:g} Hz, {POINTS} gate biases, "
                             f"trapezoid over the swing at W = {WIDTHS[0]:g} um",
             "width_window": WIDTH_WINDOW,
@@ -220,8 +253,23 @@ def measure(config, folder, pdk_root=None) -> dict:
     }
 
 
+def positive(value) -> bool:
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value) and value > 0
+
+
+def length_nm(key):
+    """A table key in um as whole nm, or None when it is not a positive length on the nm grid."""
+    try:
+        value = Decimal(key) * 1000
+    except (InvalidOperation, TypeError):
+        return None
+    if not value.is_finite() or value <= 0 or value != value.to_integral_value():
+        return None
+    return int(value)
+
+
 def load(path) -> dict:
-    """Farads per um of gate width by short and by full model name."""
+    """{model: {gate length in nm: farads per um of gate width}}, by short and by full model name."""
     path = Path(path)
     try:
         record = json.loads(path.read_text(encoding="utf-8"))
@@ -239,11 +287,32 @@ def load(path) -> dict:
         if not isinstance(entry, dict) or "f_per_um" not in entry:
             raise GateCapacitanceError(f"{path}: no f_per_um for {device}")
         value = entry["f_per_um"]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        if not positive(value):
             raise GateCapacitanceError(f"{path}: {device} f_per_um {value!r} is not a positive number")
         if entry.get("model", model) != model:
             raise GateCapacitanceError(f"{path}: {device} is model {entry['model']!r}, not {model}")
-        capacitance[device] = capacitance[model] = float(value)
+
+        table = entry.get("f_per_um_by_length")
+        if not isinstance(table, dict) or not table:
+            raise GateCapacitanceError(f"{path}: no f_per_um_by_length for {device}")
+        by_length = {}
+        for key, per_um in table.items():
+            length = length_nm(key)
+            if length is None:
+                raise GateCapacitanceError(f"{path}: {device} f_per_um_by_length key {key!r} is not a length in um")
+            if length in by_length:
+                raise GateCapacitanceError(f"{path}: {device} f_per_um_by_length gives {length / 1000:g} um twice")
+            if not positive(per_um):
+                raise GateCapacitanceError(f"{path}: {device} f_per_um_by_length at {key} um is {per_um!r}, "
+                                           "not a positive number")
+            by_length[length] = float(per_um)
+
+        # the table's entry at 0.15 um is the f_per_um measurement itself
+        at_length = by_length.get(round(LENGTH * 1000))
+        if at_length != value:
+            raise GateCapacitanceError(f"{path}: {device} f_per_um_by_length at {LENGTH:g} um is {at_length!r}, "
+                                       f"not f_per_um {value!r}")
+        capacitance[device] = capacitance[model] = by_length
     return capacitance
 
 
@@ -267,6 +336,9 @@ def main(argv=None) -> int:
         print(f"{device}: {entry['f_per_um'] * 1e15:.4f} fF/um by charge, {entry['ac_f_per_um'] * 1e15:.4f} fF/um "
               f"small-signal ({entry['deviation']:.2%} apart); {at_width}, slope "
               f"{entry['slope_f_per_um'] * 1e15:.4f} fF/um")
+        table = entry["f_per_um_by_length"]
+        by_length = ", ".join(f"{value * 1e15:.4f} at {length}" for length, value in table.items())
+        print(f"{device}: fF/um at L (um) {by_length}")
 
     text = json.dumps(record, indent=1) + "\n"
     replace_atomically(arguments.out, lambda temporary: Path(temporary).write_text(text))

@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from sameheightsynth import gate_capacitance
+from sameheightsynth.strength import LENGTHS
 from sameheightsynth.gate_capacitance import GateCapacitanceError, check_agreement, figures, load, parse_results
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -35,6 +36,24 @@ def test_good_output_parses():
     for entry in devices.values():
         assert entry["deviation"] < 0.01
         assert len(entry["ac_cgg_f"]) == len(entry["ac_gate_v"]) == 19
+        assert list(entry["f_per_um_by_length"]) == [f"{length:g}" for length in sorted(LENGTHS)]
+        assert entry["f_per_um_by_length"]["0.15"] == entry["f_per_um"]
+    nfet = devices["nfet_01v8"]["f_per_um_by_length"]
+    assert nfet["0.25"] == pytest.approx(3.38542e-15 / 1.8, rel=1e-9, abs=0)
+    assert nfet["1"] == pytest.approx(1.13972e-14 / 1.8, rel=1e-9, abs=0)
+    assert devices["pfet_01v8_hvt"]["f_per_um_by_length"]["0.25"] == pytest.approx(2.51986e-15 / 1.8, rel=1e-9, abs=0)
+
+
+def test_deck_ramps_the_other_lengths_after_the_pair_settles():
+    text = gate_capacitance.deck("/kit/sky130.lib.spice", "gmin=1e-15 abstol=1e-15")
+    assert "tran 1e-12 4e-09\n" in text
+    assert ("Vnfet_01v8_w1 g_nfet_01v8_w1 0 dc 0 pwl(0 0 1e-10 0 1.1e-09 1.8) ac 1\n"
+            "Xnfet_01v8_w1 0 g_nfet_01v8_w1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\n") in text
+    assert ("Vpfet_01v8_hvt_l250 g_pfet_01v8_hvt_l250 0 dc 1.8 pwl(0 1.8 2e-09 1.8 2.1e-09 1.8 3.1e-09 0)\n"
+            "Xpfet_01v8_hvt_l250 vdd g_pfet_01v8_hvt_l250 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.25\n") in text
+    assert "meas tran nfet_01v8_w2_charge integ i(Vnfet_01v8_w2) from=0 to=2e-09\n" in text
+    assert "meas tran nfet_01v8_l1000_charge integ i(Vnfet_01v8_l1000) from=2e-09 to=4e-09\n" in text
+    assert "meas tran nfet_01v8_l1000_end_current find i(Vnfet_01v8_l1000) at=3.99e-09\n" in text
 
 
 def test_ngspice_error_line_fails():
@@ -139,6 +158,34 @@ def test_unsettled_gate_current_fails():
         figures(values)
 
 
+@pytest.mark.parametrize("lengths", [("l170", "l180"), ("l180", "l170")])
+def test_capacitance_falling_with_length_fails(lengths):
+    values = parse_results(GOOD)
+    first, second = (f"pfet_01v8_hvt_{length}_charge" for length in lengths)
+    values[first], values[second] = values[second], values[first]
+    with pytest.raises(GateCapacitanceError, match=r"pfet_01v8_hvt: .* F/um at L = 0.18 um is no more than .* "
+                                                   r"F/um at L = 0.17 um"):
+        figures(values)
+
+
+@pytest.mark.parametrize("factor, passes", [(1 + 1e-9, True), (1.0, False)])
+def test_capacitance_must_rise_with_length(factor, passes):
+    values = parse_results(GOOD)
+    values["nfet_01v8_l1000_charge"] = values["nfet_01v8_l500_charge"] * factor
+    if passes:
+        figures(values)
+    else:
+        with pytest.raises(GateCapacitanceError, match=r"nfet_01v8: .* at L = 1 um is no more than"):
+            figures(values)
+
+
+def test_unsettled_gate_current_at_another_length_fails():
+    values = parse_results(GOOD)
+    values["nfet_01v8_l500_end_current"] = -1e-8
+    with pytest.raises(GateCapacitanceError, match=r"nfet_01v8_l500: the gate current had not settled"):
+        figures(values)
+
+
 def test_no_charge_fails():
     values = parse_results(GOOD)
     values["nfet_01v8_w2_charge"] = 0.0
@@ -149,16 +196,58 @@ def test_no_charge_fails():
 # loader
 
 def record(nfet=1.2572e-15, pfet=1.003e-15):
-    return {"devices": {"nfet_01v8": {"model": "sky130_fd_pr__nfet_01v8", "f_per_um": nfet},
-                        "pfet_01v8_hvt": {"model": "sky130_fd_pr__pfet_01v8_hvt", "f_per_um": pfet}}}
+    return {"devices": {
+        "nfet_01v8": {"model": "sky130_fd_pr__nfet_01v8", "f_per_um": nfet,
+                      "f_per_um_by_length": {"0.15": nfet, "0.25": 1.8808e-15, "1": 6.3318e-15}},
+        "pfet_01v8_hvt": {"model": "sky130_fd_pr__pfet_01v8_hvt", "f_per_um": pfet,
+                          "f_per_um_by_length": {"0.15": pfet, "0.25": 1.3999e-15}}}}
+
+
+def written(folder, data):
+    path = folder / "gate_capacitance.json"
+    path.write_text(json.dumps(data))
+    return path
 
 
 def test_loader_maps_both_names(tmp_path):
-    path = tmp_path / "gate_capacitance.json"
-    path.write_text(json.dumps(record()))
-    capacitance = load(path)
-    assert capacitance["nfet_01v8"] == capacitance["sky130_fd_pr__nfet_01v8"] == 1.2572e-15
-    assert capacitance["pfet_01v8_hvt"] == capacitance["sky130_fd_pr__pfet_01v8_hvt"] == 1.003e-15
+    capacitance = load(written(tmp_path, record()))
+    assert capacitance["nfet_01v8"] == capacitance["sky130_fd_pr__nfet_01v8"] == {
+        150: 1.2572e-15, 250: 1.8808e-15, 1000: 6.3318e-15}
+    assert capacitance["pfet_01v8_hvt"] == capacitance["sky130_fd_pr__pfet_01v8_hvt"] == {
+        150: 1.003e-15, 250: 1.3999e-15}
+
+
+def test_loader_takes_lengths_written_either_way(tmp_path):
+    data = record()
+    data["devices"]["pfet_01v8_hvt"]["f_per_um_by_length"] = {"0.150": 1.003e-15, "1.0": 4.8e-15, "2.5e-1": 1.4e-15}
+    assert load(written(tmp_path, data))["pfet_01v8_hvt"] == {150: 1.003e-15, 1000: 4.8e-15, 250: 1.4e-15}
+
+
+@pytest.mark.parametrize("table, phrase", [
+    (None, r"no f_per_um_by_length for nfet_01v8"),
+    ({}, r"no f_per_um_by_length for nfet_01v8"),
+    ([1.2572e-15], r"no f_per_um_by_length for nfet_01v8"),
+    ({"0.15": 1.2572e-15, "0.25x": 1.9e-15}, r"nfet_01v8 f_per_um_by_length key '0.25x' is not a length in um"),
+    ({"0.15": 1.2572e-15, "0.2505": 1.9e-15}, r"key '0.2505' is not a length in um"),
+    ({"0.15": 1.2572e-15, "-0.25": 1.9e-15}, r"key '-0.25' is not a length in um"),
+    ({"0.15": 1.2572e-15, "nan": 1.9e-15}, r"key 'nan' is not a length in um"),
+    ({"0.15": 1.2572e-15, "0.25": 1.9e-15, "0.250": 1.9e-15}, r"f_per_um_by_length gives 0.25 um twice"),
+    ({"0.15": 1.2572e-15, "0.25": "1.9e-15"}, r"f_per_um_by_length at 0.25 um is '1.9e-15', not a positive number"),
+    ({"0.15": 1.2572e-15, "0.25": 0}, r"f_per_um_by_length at 0.25 um is 0, not a positive number"),
+    ({"0.15": 1.2572e-15, "0.25": None}, r"f_per_um_by_length at 0.25 um is None, not a positive number"),
+    ({"0.25": 1.9e-15}, r"nfet_01v8 f_per_um_by_length at 0.15 um is None, not f_per_um 1.2572e-15"),
+    ({"0.15": 1.2573e-15}, r"f_per_um_by_length at 0.15 um is 1.2573e-15, not f_per_um 1.2572e-15"),
+])
+def test_loader_garbled_table_fails(tmp_path, table, phrase):
+    data = record()
+    if table is None:
+        del data["devices"]["nfet_01v8"]["f_per_um_by_length"]
+    else:
+        data["devices"]["nfet_01v8"]["f_per_um_by_length"] = table
+    path = written(tmp_path, data)
+    with pytest.raises(GateCapacitanceError, match=phrase) as caught:
+        load(path)
+    assert str(caught.value).startswith(f"{path}: ")
 
 
 def test_loader_missing_file_fails(tmp_path):
@@ -195,7 +284,9 @@ def test_loader_without_devices_fails(tmp_path, text):
 @pytest.mark.parametrize("value", [0, -1.2e-15, "NaN", "Infinity", '"1.2e-15"', "true", "null"])
 def test_loader_bad_value_fails(tmp_path, value):
     path = tmp_path / "gate_capacitance.json"
-    path.write_text(json.dumps(record()).replace("1.2572e-15", str(value)))
+    data = record()
+    data["devices"]["nfet_01v8"]["f_per_um"] = "PLACE"
+    path.write_text(json.dumps(data).replace('"PLACE"', str(value)))
     with pytest.raises(GateCapacitanceError, match=r"gate_capacitance\.json: nfet_01v8 f_per_um .* not a positive"):
         load(path)
 
@@ -248,17 +339,24 @@ CARDS = {
 }
 
 
-def hand_bounds(card):
-    """Least and greatest farads per um of width."""
-    intrinsic = EPSILON_OX / card["toxe"] * (0.15e-6 - 2 * card["dlc"]) * 1e-6
+def hand_bounds(card, length=0.15):
+    """Least and greatest farads per um of width at a gate length in um."""
+    intrinsic = EPSILON_OX / card["toxe"] * (length * 1e-6 - 2 * card["dlc"]) * 1e-6
     fixed = card["fixed"] * 1e-6
     return fixed + intrinsic / 2, fixed + card["variable"] * 1e-6 + intrinsic
 
 
-def test_hand_bounds_hold_a_factor_of_two():
-    expected = {"nfet_01v8": (1.035e-15, 1.577e-15), "pfet_01v8_hvt": (0.776e-15, 1.424e-15)}
+# At L = 0.25 um and W = 1 um ngspice takes nshort_model.30 or .31 (phighvt_model.30 or .31), on
+# the edge between them, and both carry the capacitance values above, as do the bins of 0.55 to
+# 1 um wide. Lcv is 0.2302 um for the nfet (intrinsic 1.917 fF/um) and 0.2551 um for the pfet
+# (2.083 fF/um), so the bounds are 1.451 to 2.409 and 1.184 to 2.240 fF/um.
+@pytest.mark.parametrize("length, expected", [
+    (0.15, {"nfet_01v8": (1.035e-15, 1.577e-15), "pfet_01v8_hvt": (0.776e-15, 1.424e-15)}),
+    (0.25, {"nfet_01v8": (1.451e-15, 2.409e-15), "pfet_01v8_hvt": (1.184e-15, 2.240e-15)}),
+])
+def test_hand_bounds_hold_a_factor_of_two(length, expected):
     for device, card in CARDS.items():
-        least, greatest = hand_bounds(card)
+        least, greatest = hand_bounds(card, length)
         assert (least, greatest) == pytest.approx(expected[device], rel=2e-3, abs=0)
         assert greatest < 2 * least
 
@@ -281,4 +379,16 @@ def test_real_run(tmp_path, capsys):
         assert least < entry["ac_f_per_um"] < greatest, device
         assert entry["deviation"] <= gate_capacitance.AC_WINDOW
         assert entry["width_deviation"] <= gate_capacitance.WIDTH_WINDOW
-        assert capacitance[device] == capacitance[entry["model"]] == entry["f_per_um"]
+
+        # the intrinsic part grows with L and the overlap does not, so C per um grows by less than L
+        table = entry["f_per_um_by_length"]
+        assert [float(length) for length in table] == sorted(LENGTHS)
+        assert table["0.15"] == entry["f_per_um"]
+        least, greatest = hand_bounds(card, 0.25)
+        assert least < table["0.25"] < greatest, device
+        assert 1.2 < table["0.25"] / table["0.15"] < 1.67, device
+        values = list(table.values())
+        assert all(shorter < longer for shorter, longer in zip(values, values[1:])), device
+        assert capacitance[device] == capacitance[entry["model"]] == {
+            round(float(length) * 1000): value for length, value in table.items()}
+        assert capacitance[device][150] == entry["f_per_um"]
