@@ -552,9 +552,14 @@ def net_delay(cell, net, role, parasitics, gate_capacitance, caps) -> NetDelay:
     sinks = []
     for finger, rect in channels:
         model = finger_model(cell.subckt, finger)
-        per_um = gate_capacitance.get(model)
-        if per_um is None:
+        by_length = gate_capacitance.get(model)
+        if by_length is None:
             raise ElmoreError(f"{cell.name}: no gate capacitance for {model}")
+        per_um = by_length.get(finger.l)
+        if per_um is None:
+            measured = ", ".join(f"{length / 1000:g}" for length in sorted(by_length))
+            raise ElmoreError(f"{cell.name}: no gate capacitance for {model} at L = {finger.l / 1000:g} um "
+                              f"(the gate of {finger.name}), which is measured at {measured} um")
         width = finger.w / 1000
         key = node("poly", rect, f"the gate of {finger.name}")
         network.capacitor(key, per_um * width)

@@ -17,7 +17,8 @@ from sameheightsynth.router import Access
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ("sa_xor2_1", "sa_xnor2_1", "sa_eq2_1", "sa_cmpgt_1")
-GATE = {"nfet_01v8": 1.2572e-15, "pfet_01v8_hvt": 1.0030e-15}
+# F per um of width by gate length (nm), as gate_capacitance.load gives them
+GATE = {"nfet_01v8": {150: 1.2572e-15, 250: 1.8808e-15}, "pfet_01v8_hvt": {150: 1.0030e-15, 250: 1.3999e-15}}
 
 
 @pytest.fixture(scope="module")
@@ -52,9 +53,9 @@ CHANNEL = Rect(2010, 235, 2160, 655)
 LICON = Rect(2000, 1075, 2170, 1245)
 
 
-def two_segment_cell():
-    finger = Finger("MN1", 0, "nfet", "A", "Y", "VGND", "VNB", 420, 150)
-    device = Device("MN1", "nfet_01v8", "nfet", "Y", "A", "VGND", "VNB", 0.42, 0.15)
+def two_segment_cell(length=150):
+    finger = Finger("MN1", 0, "nfet", "A", "Y", "VGND", "VNB", 420, length)
+    device = Device("MN1", "nfet_01v8", "nfet", "Y", "A", "VGND", "VNB", 0.42, length / 1000)
     subckt = Subckt("two_segment", ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], {"A": "I", "Y": "O"}, [device])
     drawing = Drawing("two_segment", 2300)
     drawing.shapes = [Shape("li1", LI, "A"), Shape("poly", POLY, "A"), Shape("licon1", LICON, "A")]
@@ -62,7 +63,7 @@ def two_segment_cell():
     return FakeCell("two_segment", subckt, drawing, [Access("A", 85, 1160)])
 
 
-def by_hand(li_c, poly_c, sheet_li=12.8, sheet_poly=48.2, contact=152.0):
+def by_hand(li_c, poly_c, sheet_li=12.8, sheet_poly=48.2, contact=152.0, gate=GATE["nfet_01v8"][150] * 0.42):
     """First moment at the gate, each resistance times all the capacitance beyond it.
 
     The li1 is three mesh cells (under the pin, between, under the contact) 85, 1085 and 2085 nm
@@ -72,7 +73,6 @@ def by_hand(li_c, poly_c, sheet_li=12.8, sheet_poly=48.2, contact=152.0):
     li = [li_c * 170 / 2170, li_c * 1830 / 2170, li_c * 170 / 2170]
     poly_contact = poly_c * (1295 - 802.5) / 1190
     poly_gate = poly_c * (802.5 - 105) / 1190
-    gate = GATE["nfet_01v8"] * 0.42
     return (sheet_li * 1000 / 170 * (li[1] + li[2] + poly_c + gate)
             + sheet_li * 1000 / 170 * (li[2] + poly_c + gate)
             + contact * (poly_c + gate)
@@ -90,7 +90,7 @@ def test_two_segment_net_by_hand(parasitics):
     # 229.75 ohm of poly x 0.645 fF
     assert hand == pytest.approx(0.3911e-12, rel=1e-3, abs=0)
     assert delay.wire_c == pytest.approx(0.5e-15, rel=1e-9, abs=0)
-    assert delay.load_c == pytest.approx(0.5e-15 + GATE["nfet_01v8"] * 0.42, rel=1e-9, abs=0)
+    assert delay.load_c == pytest.approx(0.5e-15 + GATE["nfet_01v8"][150] * 0.42, rel=1e-9, abs=0)
     # two li1 steps, the contact and the poly slab in series
     assert sink.resistance == pytest.approx(2 * 12.8 * 1000 / 170 + 152 + 48.2 * 715 / 150, rel=1e-9, abs=0)
 
@@ -99,7 +99,7 @@ def test_two_segment_net_catches_twice_the_resistance_or_capacitance(parasitics)
     caps = {("A", "li1"): 0.3e-15, ("A", "poly"): 0.2e-15}
     (sink,) = elmore.net_delay(two_segment_cell(), "A", "input", parasitics, GATE, caps).sinks
     doubled_r = by_hand(0.3e-15, 0.2e-15, sheet_li=25.6, sheet_poly=96.4, contact=304.0)
-    doubled_gates = {model: 2 * value for model, value in GATE.items()}
+    doubled_gates = {model: {length: 2 * value for length, value in table.items()} for model, table in GATE.items()}
     doubled_wires = {key: 2 * value for key, value in caps.items()}
     doubled_c = elmore.net_delay(two_segment_cell(), "A", "input", parasitics, doubled_gates,
                                  doubled_wires).sinks[0].elmore
@@ -156,8 +156,32 @@ def test_port_without_access_point_fails(parasitics):
 
 
 def test_unknown_gate_model_fails(parasitics):
-    with pytest.raises(elmore.ElmoreError, match="no gate capacitance for nfet_01v8"):
-        elmore.net_delay(two_segment_cell(), "A", "input", parasitics, {"pfet_01v8_hvt": 1e-15}, {})
+    with pytest.raises(elmore.ElmoreError, match="no gate capacitance for nfet_01v8$"):
+        elmore.net_delay(two_segment_cell(), "A", "input", parasitics, {"pfet_01v8_hvt": {150: 1e-15}}, {})
+
+
+def test_longer_finger_takes_its_own_gate_capacitance(parasitics):
+    # the drawing keeps its 0.15 um channel, so that only the gate capacitance moves
+    caps = {("A", "li1"): 0.3e-15, ("A", "poly"): 0.2e-15}
+    delay = elmore.net_delay(two_segment_cell(250), "A", "input", parasitics, GATE, caps)
+    (sink,) = delay.sinks
+    assert (sink.width_um, sink.gate_c) == (0.42, GATE["nfet_01v8"][250] * 0.42)
+    assert sink.gate_c == pytest.approx(0.7899e-15, rel=1e-4, abs=0)
+    assert sink.elmore == pytest.approx(by_hand(0.3e-15, 0.2e-15, gate=GATE["nfet_01v8"][250] * 0.42), rel=1e-9, abs=0)
+    assert delay.load_c == pytest.approx(0.5e-15 + 0.7899e-15, rel=1e-4, abs=0)
+    shorter = elmore.net_delay(two_segment_cell(150), "A", "input", parasitics, GATE, caps).sinks[0]
+    assert sink.elmore > shorter.elmore
+
+
+@pytest.mark.parametrize("length", [200, 245, 255])
+def test_length_missing_from_the_table_is_a_problem_row(parasitics, length):
+    with pytest.raises(elmore.ElmoreError, match=rf"two_segment: no gate capacitance for nfet_01v8 at L = "
+                                                 rf"{length / 1000:g} um \(the gate of MN1.0\), which is measured at "
+                                                 rf"0.15, 0.25 um"):
+        elmore.net_delay(two_segment_cell(length), "A", "input", parasitics, GATE, {})
+    rows = list(csv.DictReader(elmore.csv_text(elmore.report(two_segment_cell(length), parasitics, GATE)).splitlines()))
+    assert rows[0]["net"] == "A" and rows[0]["elmore_s"] == "" and rows[0]["gate_c_f"] == ""
+    assert f"at L = {length / 1000:g} um" in rows[0]["problem"]
 
 
 def test_stray_metal_fails(parasitics):
