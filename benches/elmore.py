@@ -353,8 +353,13 @@ def read_report(path):
     return nets
 
 
+def positive(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value) and value > 0
+
+
 def read_gate_capacitance(path):
-    """{model short name: gate capacitance (F per um of width)} from the measured gate capacitance file."""
+    """{model short name: {gate length (nm): gate capacitance (F per um of width)}} from the measured
+    gate capacitance file, whose f_per_um must be its entry at length_um."""
     path = Path(path)
     try:
         data = json.loads(path.read_text())
@@ -363,14 +368,36 @@ def read_gate_capacitance(path):
     devices = data.get("devices") if isinstance(data, dict) else None
     if not isinstance(devices, dict) or not devices:
         raise BenchError(f"gate capacitance {path} has no devices table")
+    measured_at = data.get("length_um")
+    if not positive(measured_at):
+        raise BenchError(f"gate capacitance {path}: length_um is {measured_at!r}, not a positive number")
     found = {}
     for name, entry in devices.items():
         if not isinstance(entry, dict) or entry.get("model") != MODEL_PREFIX + name:
             raise BenchError(f"gate capacitance {path}: device {name} does not give the model {MODEL_PREFIX + name}")
         value = entry.get("f_per_um")
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        if not positive(value):
             raise BenchError(f"gate capacitance {path}: f_per_um of {name} is {value!r}, not a positive number")
-        found[name] = float(value)
+        table = entry.get("f_per_um_by_length")
+        if not isinstance(table, dict) or not table:
+            raise BenchError(f"gate capacitance {path}: {name} has no f_per_um_by_length table")
+        lengths = {}
+        for key, per_um in table.items():
+            if not isinstance(key, str) or not REPORT_NUMBER.fullmatch(key) or float(key) <= 0:
+                raise BenchError(f"gate capacitance {path}: length {key!r} of {name} is not a number in um")
+            length = round(float(key) * 1000)
+            if abs(float(key) * 1000 - length) > 1e-6:
+                raise BenchError(f"gate capacitance {path}: length {key} um of {name} is not a whole nm")
+            if length in lengths:
+                raise BenchError(f"gate capacitance {path}: {name} gives {length / 1000:g} um twice")
+            if not positive(per_um):
+                raise BenchError(f"gate capacitance {path}: f_per_um_by_length of {name} at {key} um is "
+                                 f"{per_um!r}, not a positive number")
+            lengths[length] = float(per_um)
+        if lengths.get(round(measured_at * 1000)) != value:
+            raise BenchError(f"gate capacitance {path}: f_per_um of {name} is {value!r} and its table gives "
+                             f"{lengths.get(round(measured_at * 1000))!r} at {measured_at:g} um")
+        found[name] = lengths
     return found
 
 
@@ -589,7 +616,12 @@ def plan_wired(cell, net, extraction, subckt, fingers, gate_c):
             model = device.model[len(MODEL_PREFIX):]
             if model not in gate_c:
                 raise BenchError(f"{cell}: the gate capacitance file has no {model}, the model of {device.name}")
-            gates.append((device.gate, gate_c[model] * device.w, device))
+            per_um = gate_c[model].get(round(device.l * 1000))
+            if per_um is None:
+                measured = ", ".join(f"{length / 1000:g}" for length in sorted(gate_c[model]))
+                raise BenchError(f"{cell}: the gate capacitance file has no {model} at L = {device.l:g} um, the "
+                                 f"length of {device.name} (measured at {measured} um)")
+            gates.append((device.gate, per_um * device.w, device))
 
     # source
     if net.source.device is None:
@@ -1008,7 +1040,8 @@ def run(names, root, reports, gate_capacitance, environment):
         raise BenchError(str(error)) from None
 
     lines = [f"elmore from {reports} and {gate_capacitance}, gate capacitance "
-             + ", ".join(f"{model} {value * 1e15:.4g} fF/um" for model, value in sorted(gate_c.items()))]
+             + ", ".join(f"{model} {table[min(table)] * 1e15:.4g} fF/um at {min(table) / 1000:g} um "
+                         f"({len(table)} lengths)" for model, table in sorted(gate_c.items()))]
     for name in names:
         lines += bench_cell(name, extracted[name], root, reports, gate_c, options, setting.folder)
     return lines

@@ -561,13 +561,40 @@ def test_missing_gate_capacitance_fails(project, tmp_path, capsys, no_ngspice):
     assert re.search(r"gate capacitance .*nosuch.json cannot be read", failure(capsys))
 
 
+NFET_ENTRY = ('"nfet_01v8": {"model": "sky130_fd_pr__nfet_01v8", "f_per_um": 1.5e-15, '
+              '"f_per_um_by_length": {"0.15": 1.5e-15, "0.25": 2.2e-15}}')
+
+
+def gate_file(entry=NFET_ENTRY, length="0.15"):
+    return f'{{"length_um": {length}, "devices": {{{entry}}}}}'
+
+
+def test_gate_capacitance_table():
+    assert elmore.read_gate_capacitance(GATES) == {"nfet_01v8": {150: 1.5e-15, 250: 2.2e-15},
+                                                   "pfet_01v8_hvt": {150: 1.3e-15, 250: 1.8e-15}}
+
+
 @pytest.mark.parametrize("text, phrase", [
-    ('{"devices": {}}', r"has no devices table"),
-    ('{"devices": {"nfet_01v8": {"model": "sky130_fd_pr__nfet_01v8", "f_per_um": "1.5e-15"}}}',
+    ('{"length_um": 0.15, "devices": {}}', r"has no devices table"),
+    (gate_file().replace('"f_per_um": 1.5e-15', '"f_per_um": "1.5e-15"'),
      r"f_per_um of nfet_01v8 is '1.5e-15', not a positive number"),
-    ('{"devices": {"nfet_01v8": {"model": "nfet_01v8", "f_per_um": 1.5e-15}}}',
+    (gate_file().replace('"model": "sky130_fd_pr__nfet_01v8"', '"model": "nfet_01v8"'),
      r"device nfet_01v8 does not give the model sky130_fd_pr__nfet_01v8"),
-    ('{"devices": {"nfet_01v8": {"model": "sky130_fd_pr__nfet_01v8", "f_per_um": 1.5e-15}', r"cannot be read"),
+    (gate_file()[:-1], r"cannot be read"),
+    (gate_file(length='"0.15"'), r"length_um is '0.15', not a positive number"),
+    (gate_file().replace(', "f_per_um_by_length": {"0.15": 1.5e-15, "0.25": 2.2e-15}', ""),
+     r"nfet_01v8 has no f_per_um_by_length table"),
+    (gate_file().replace('"0.25": 2.2e-15', '"0.25u": 2.2e-15'), r"length '0.25u' of nfet_01v8 is not a number in um"),
+    (gate_file().replace('"0.25": 2.2e-15', '"-0.25": 2.2e-15'), r"length '-0.25' of nfet_01v8 is not a number in um"),
+    (gate_file().replace('"0.25": 2.2e-15', '"0.2505": 2.2e-15'), r"length 0.2505 um of nfet_01v8 is not a whole nm"),
+    (gate_file().replace('"0.25": 2.2e-15', '"0.25": 2.2e-15, "0.250": 2.2e-15'), r"nfet_01v8 gives 0.25 um twice"),
+    (gate_file().replace('"0.25": 2.2e-15', '"0.25": -2.2e-15'),
+     r"f_per_um_by_length of nfet_01v8 at 0.25 um is -2.2e-15, not a positive number"),
+    (gate_file().replace('"0.25": 2.2e-15', '"0.25": "2.2e-15"'),
+     r"f_per_um_by_length of nfet_01v8 at 0.25 um is '2.2e-15', not a positive number"),
+    (gate_file().replace('{"0.15": 1.5e-15, ', '{"0.15": 1.6e-15, '),
+     r"f_per_um of nfet_01v8 is 1.5e-15 and its table gives 1.6e-15 at 0.15 um"),
+    (gate_file().replace('{"0.15": 1.5e-15, ', '{'), r"f_per_um of nfet_01v8 is 1.5e-15 and its table gives None"),
 ])
 def test_garbled_gate_capacitance_fails(tmp_path, text, phrase):
     path = tmp_path / "gate_capacitance.json"
@@ -578,9 +605,36 @@ def test_garbled_gate_capacitance_fails(tmp_path, text, phrase):
 
 def test_gate_model_missing_from_the_capacitance_file_fails(project, tmp_path, capsys, no_ngspice):
     path = tmp_path / "nfet_only.json"
-    path.write_text('{"devices": {"nfet_01v8": {"model": "sky130_fd_pr__nfet_01v8", "f_per_um": 1.5e-15}}}')
+    path.write_text(gate_file())
     assert bench(project, tmp_path, gates=path) == 1
     assert "the gate capacitance file has no pfet_01v8_hvt, the model of X2" in failure(capsys)
+
+
+@pytest.mark.parametrize("length", ["0.2", "0.245", "0.255"])
+def test_gate_length_missing_from_the_capacitance_file_fails(project, tmp_path, capsys, no_ngspice, length):
+    netlist = changed_file(tmp_path, NETLIST, "ps=2.52 w=1 l=0.15\nX3", f"ps=2.52 w=1 l={length}\nX3")
+    assert bench(project, tmp_path, netlist=netlist) == 1
+    assert (f"case_nand2: the gate capacitance file has no pfet_01v8_hvt at L = {length} um, the length of X2 "
+            "(measured at 0.15, 0.25 um)") in failure(capsys)
+
+
+def test_longer_gate_takes_the_capacitance_at_its_length(project, tmp_path):
+    # MPa at 0.25 um puts 1.8 fF on A__n1 in place of 1.3 fF, so A__n1 = 1 kohm * 3.93 fF = 3.93 ps
+    # and A__t1 = 3.93 ps + 2 kohm * 1.13 fF = 6.19 ps
+    cdl = project / "cells/case_nand2.cdl"
+    cdl.write_text(changed(cdl.read_text(), "MPa Y A VPWR VPB pfet_01v8_hvt w=1.0 l=0.15",
+                           "MPa Y A VPWR VPB pfet_01v8_hvt w=1.0 l=0.25"))
+    netlist = changed_file(tmp_path, NETLIST, "ps=2.52 w=1 l=0.15\nX3", "ps=2.52 w=1 l=0.25\nX3")
+    extraction = elmore.read_extracted(netlist)["case_nand2"]
+    subckt, fingers = elmore.cell_fingers(project, "case_nand2")
+    wired = elmore.plan_wired("case_nand2", elmore.read_report(REPORT)["A"], extraction, subckt, fingers,
+                              elmore.read_gate_capacitance(GATES))
+    assert sorted((name, value) for _, value, name in wired.deck.gates) == [("X0", 0.42 * 1.5e-15), ("X2", 1.8e-15)]
+    run = project / "run"
+    run.mkdir()
+    moments = elmore.simulate("case_nand2", [wired.deck], elmore.spice_options(project / "signoff/cells.toml"), run)
+    assert moments[0]["A__n1"] == pytest.approx(3.93e-12, rel=0.01, abs=0)
+    assert moments[0]["A__t1"] == pytest.approx(6.19e-12, rel=0.01, abs=0)
 
 
 def test_command_fails_without_settings(project, tmp_path, capsys):
