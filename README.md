@@ -31,7 +31,7 @@ and Liberty only), `make views` (copies the built LEF, Liberty and Verilog over 
 lef/, lib/ and verilog/, to be run before committing a change that moves them), `make rules` and
 `make template` (regenerate rules/sky130.toml and template/sky130_hd.toml from the kit),
 `make strength` (the pfet to nfet strength ratio from ngspice), `make gate-capacitance` (nfet_01v8 and
-pfet_01v8_hvt gate capacitance per um of width at L = 0.15 um from ngspice, for the Elmore report), `make bench-cells` (each cell
+pfet_01v8_hvt gate capacitance per um of width at each measured gate length from ngspice, for the Elmore report), `make bench-cells` (each cell
 built alone on one core, with its time), and `make versus-kit` and `make versus-kit-c` (delay,
 energy and leakage of our cells beside the kit's at tt, on the rc extraction or with both sides
 extracted with capacitance only).

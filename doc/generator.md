@@ -6,6 +6,19 @@ sizer check, the folder, the placer, the front-end drawing, the router and the t
 rules/sky130.toml (read from the kit's KLayout deck and Magic tech file) or from
 template/sky130_hd.toml (measured from the kit's cells), in integer nanometres.
 
+## Reading the netlist
+
+The reader takes nfet_01v8 and pfet_01v8_hvt devices with w and l in um. Every size must be one
+that ngspice can simulate with the kit's combined models, which are binned by length and width,
+because ngspice stops with "could not find a valid modelname" on a device that no bin holds. The
+reader reads the bins once from the kit's models_fet.spice (combined, continuous) under
+$PDK_ROOT, and refuses a device whose L is off the 5 nm grid, whose L no bin of its model covers,
+or whose W and L no single bin holds, naming the file and line. The bins abut (0.15 to 0.18 um,
+0.18 to 0.25 um and so on), and ngspice takes a size on an edge, so the reader does as well. For
+both devices the bins run from 0.15 to 20.2 um long and from 0.42 to 1010 um wide at every
+length, which is also why an nfet under 0.42 um is refused although the drawing rules allow 0.36 um.
+A model file that is missing or cannot be parsed stops the reader.
+
 ## Rows and columns
 
 The cell is two diffusion rows: nfets grow up from y 0.235 um and pfets grow down from
@@ -150,6 +163,27 @@ it. All values are in rules/sky130.toml, read from the kit's Magic tech file:
 | mcon, poly licon, ndiff licon, pdiff licon | 9.3, 152, 185, 585 ohm each |
 | Gate capacitance (build/gate_capacitance.json, tt, L = 0.15 um) | nfet_01v8 1.2572 fF/um, pfet_01v8_hvt 1.0030 fF/um |
 
+A gate sink carries C'(L) W, where C'(L) is the gate capacitance per um of width at the finger's own
+length. `make gate-capacitance` measures it in one ngspice run at W = 1 um and every length at which
+devices are measured, by the charge taken over a 1.8 V gate ramp at tt. A finger at a length that
+is not in the table makes its net a problem row. The 0.15 um pair of widths and its small-signal
+cross-check ramp first, and the other lengths ramp in a second window after they have settled. A
+gate that is held still sets no time step, so the 0.15 um figures are exactly those of a deck
+without the other lengths, and the Elmore reports of the four central cells came out byte for
+byte the same as before the table.
+
+| L (um) | 0.15 | 0.16 | 0.17 | 0.18 | 0.2 | 0.25 | 0.3 | 0.5 | 1 |
+|---|---|---|---|---|---|---|---|---|---|
+| nfet_01v8 (fF/um) | 1.2572 | 1.3200 | 1.3828 | 1.4456 | 1.5698 | 1.8808 | 2.1825 | 3.3526 | 6.3318 |
+| pfet_01v8_hvt (fF/um) | 1.0030 | 1.0581 | 1.1137 | 1.1697 | 1.2394 | 1.3999 | 1.6187 | 2.5238 | 4.8068 |
+
+From 0.15 to 0.25 um the figure grows 1.50 times for the nfet and 1.40 times for the pfet, less
+than the 1.67 of the length, because the intrinsic part scales with L and the overlap part does
+not. At 0.25 um both figures lie inside bounds worked out by hand from the model cards (1.451 to
+2.409 and 1.184 to 2.240 fF/um, tests/test_gate_capacitance.py). At 1 um ngspice prints a warning
+from the kit's pfet card phighvt_model.37 (A2 = 1 is set to its limit). It is not an error, and
+the figure is kept.
+
 The capacitance follows Magic's default rules of the same tech file: each area over the
 nearest conductor beneath it or over the substrate, the metal of other nets above it, sidewall
 coupling to the nearest shape of the layer (25.5 aF um / (s + 0.14 um) for li1, half counted from
@@ -263,7 +297,8 @@ inside the band, and it is the next thing to look at if these rows tighten (desi
 | tests/test_cells.py | whole sites; edges equal the kit's template cells at both sides and flipped; an access point on every pin, found again from the GDS and LEF; no finger under 0.42 um; the LEF antenna areas against the CDL and the GDS; sa_xor2_1 and sa_xnor2_1 in 7 sites |
 | tests/test_placer.py | six distinct contacted gates, NOR2 with three pfet fingers per input, sharing only on one net, the pitches |
 | tests/test_folder.py | 0.65, 0.655, 0.835 and 0.84 um nfets, the 0.38 um finger and its model reason |
-| tests/test_netlist.py | the CDL reader on the kit's excerpt and on every bad input |
+| tests/test_netlist.py | the CDL reader on the kit's excerpt and on every bad input, lengths on and past the edges of the model bins |
+| tests/test_bins.py | the model bins of a hand-written model file (abutting bins, a gap, a W that only some bins take) and of the kit, and every missing or garbled model file |
 | tests/test_compose.py | stages and blocks of the central cells, block ports, a block set either way round, the wiring estimate |
 | tests/test_sizer.py | the 3 and 5.33 split, the stack rule on a NAND3 and a NOR2, the beta limit, the band rounding, a missing or garbled strength.json, the strength check and its reciprocal, every CDL width against the sizer's |
 | tests/test_versus_kit.py | the delay, energy and leakage bench's parsing and picks, on ngspice output excerpts, and one real leakage run |
