@@ -47,6 +47,14 @@ build/gate_capacitance.json: sameheightsynth/gate_capacitance.py sameheightsynth
 		| $(VENV)/installed
 	$(PY) -m sameheightsynth.gate_capacitance
 
+# off and on current per um at every gate length the sizer knows, at each corner of the limits
+.PHONY: lengths
+lengths: build/reports/lengths.csv
+
+build/reports/lengths.csv: sameheightsynth/lengths.py sameheightsynth/strength.py sameheightsynth/batch.py \
+		sameheightsynth/characterise.py signoff/cells.toml signoff/cells.limits.toml | $(VENV)/installed
+	$(PY) -m sameheightsynth.lengths
+
 extract: cells
 	$(SIGNOFF) extract signoff/cells.toml $(CELLS)
 

@@ -1,0 +1,14 @@
+# limits whose ss corner gives no supply
+kind = "cells"
+kit = "sky130"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 25
+
+[[corner]]
+name = "ss"
+process = "ss"
+temp = 100
