@@ -35,7 +35,7 @@ def report(cell, seconds) -> dict:
 
 def build_command(arguments) -> int:
     out = Path(arguments.out)
-    ratio = gate_capacitance = None
+    ratio = currents = gate_capacitance = None
     failures = 0
     parasitics = elmore.Parasitics.from_rules(rules_module.load())
     for path in arguments.cdl:
@@ -44,9 +44,10 @@ def build_command(arguments) -> int:
             subckt = read_cell(path)
             if ratio is None:
                 ratio = sizer.load_strength(out / "strength.json")
+                currents = sizer.load_on_currents(out / "strength.json")
             if gate_capacitance is None:
                 gate_capacitance = gate_module.load(out / "gate_capacitance.json")
-            sizing = sizer.size(subckt, ratio)
+            sizing = sizer.size(subckt, ratio, currents=currents)
             cell = cell_module.build(path)
             delays = elmore.report(cell, parasitics, gate_capacitance)
         except sizer.StrengthFileError as error:

@@ -14,6 +14,9 @@ import networkx as nx
 from . import template
 from .netlist import MIN_WIDTH, POWER_PORTS
 from .placer import stages as channel_groups
+from .strength import DEVICES as MEASURED_DEVICES
+from .strength import LENGTH as REFERENCE_LENGTH
+from .strength import LENGTHS
 
 RAILS = {"nfet": "VGND", "pfet": "VPWR"}
 
@@ -23,7 +26,11 @@ REFERENCE_FANOUT = 4
 MAX_ITERATIONS = 400
 TOLERANCE = 1e-9
 
-COLUMNS = ("device", "kind", "stage", "depth", "cdl_w_um", "sizer_w_um", "difference_um",
+# the first-order strength W x 0.15 / L gives way to the measured on-current beyond this
+MEASURED_SWITCH = 0.10
+LENGTH_MATCH = 1e-6
+
+COLUMNS = ("device", "kind", "stage", "depth", "l_um", "cdl_w_um", "sizer_w_um", "difference_um",
            "within_one_step", "note")
 
 
@@ -62,6 +69,7 @@ class Sizing:
     reference_load: float
     iterations: int
     longest: list = field(default_factory=list)
+    factor: dict = field(default_factory=dict)
 
     @property
     def delay(self) -> float:
@@ -70,7 +78,7 @@ class Sizing:
         return path_delay([gains[output] for output in self.longest])
 
 
-def load_strength(path) -> float:
+def _read_strength(path) -> dict:
     path = Path(path)
     try:
         text = path.read_text(encoding="utf-8")
@@ -82,12 +90,78 @@ def load_strength(path) -> float:
         data = json.loads(text)
     except json.JSONDecodeError as error:
         raise StrengthFileError(f"{path}: not JSON ({error}): run make strength") from None
-    if not isinstance(data, dict) or "ratio" not in data:
+    if not isinstance(data, dict):
+        raise StrengthFileError(f"{path}: not a JSON object: run make strength")
+    return data
+
+
+def _positive(value) -> bool:
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value) and value > 0
+
+
+def load_strength(path) -> float:
+    path = Path(path)
+    data = _read_strength(path)
+    if "ratio" not in data:
         raise StrengthFileError(f"{path}: no 'ratio' entry: run make strength")
     ratio = data["ratio"]
-    if isinstance(ratio, bool) or not isinstance(ratio, (int, float)) or not math.isfinite(ratio) or ratio <= 0:
+    if not _positive(ratio):
         raise StrengthFileError(f"{path}: ratio {ratio!r} is not a positive number: run make strength")
     return float(ratio)
+
+
+def load_on_currents(path) -> dict:
+    """Measured on-current in A per um of width by kind and by gate length in um, at every length
+    of strength.LENGTHS."""
+    path = Path(path)
+    table = _read_strength(path).get("on_current_a_per_um")
+    if not isinstance(table, dict):
+        raise StrengthFileError(f"{path}: no 'on_current_a_per_um' entry: run make strength")
+    currents = {}
+    for device, kind in MEASURED_DEVICES.items():
+        entries = table.get(device)
+        if not isinstance(entries, dict):
+            raise StrengthFileError(f"{path}: no on-currents of {device}: run make strength")
+        found = {}
+        for key, value in entries.items():
+            try:
+                length = float(key)
+            except ValueError:
+                raise StrengthFileError(f"{path}: {device} length {key!r} is not a number: "
+                                        f"run make strength") from None
+            if not _positive(length) or not _positive(value):
+                raise StrengthFileError(f"{path}: {device} on-current {value!r} at {key!r} um is not a "
+                                        f"positive number: run make strength")
+            found[length] = float(value)
+        missing = [length for length in LENGTHS if _measured(found, length) is None]
+        if missing:
+            shown = ", ".join(f"{length:g}" for length in missing)
+            raise StrengthFileError(f"{path}: no {device} on-current at L = {shown} um: run make strength")
+        currents[kind] = found
+    return currents
+
+
+def _measured(table, length):
+    return next((value for key, value in table.items() if abs(key - length) < LENGTH_MATCH), None)
+
+
+def strength_factor(cell, device, currents=None) -> float:
+    """Strength of the device per um of width against one at 0.15 um: 0.15 / L in the first order,
+    or the measured on-current ratio where that is more than 10% away from it."""
+    first = REFERENCE_LENGTH / device.l
+    if currents is None:
+        if abs(device.l - REFERENCE_LENGTH) < LENGTH_MATCH:
+            return 1.0
+        raise SizerError(f"{cell}: {device.kind} {device.name} is at L = {device.l:g} um, and without the "
+                         f"measured on-currents only {REFERENCE_LENGTH:g} um is sized")
+    table = currents[device.kind]
+    here, reference = _measured(table, device.l), _measured(table, REFERENCE_LENGTH)
+    if here is None or reference is None:
+        known = ", ".join(f"{length:g}" for length in sorted(table))
+        raise SizerError(f"{cell}: {device.kind} {device.name} is at L = {device.l:g} um, which has no "
+                         f"measured on-current (measured at {known} um)")
+    measured = here / reference
+    return measured if abs(measured / first - 1) > MEASURED_SWITCH else first
 
 
 def path_delay(gains) -> float:
@@ -184,10 +258,13 @@ def longest_path(subckt, stages) -> list:
 # loads
 
 def gate_widths(subckt, widths) -> dict:
-    """Gate width on each net, nfet and pfet together, in um."""
+    """Gate width on each net as 0.15 um devices, nfet and pfet together, in um."""
     totals = {}
     for device in subckt.devices:
-        totals[device.gate] = totals.get(device.gate, 0.0) + widths[device.name] * device.m
+        # gate capacitance goes with the gate's area, so a longer device loads its net as one of
+        # W x L / 0.15 at 0.15 um in the first order
+        area = widths[device.name] * device.m * (device.l / REFERENCE_LENGTH)
+        totals[device.gate] = totals.get(device.gate, 0.0) + area
     return totals
 
 
@@ -210,10 +287,10 @@ def stage_loads(subckt, stages, widths) -> tuple[dict, float]:
     return loads, reference
 
 
-def stage_figures(subckt, stage, ratio, load, widths) -> tuple[float, float]:
-    """Fall gain and rise over fall gain of a stage at the given widths."""
+def stage_figures(subckt, stage, ratio, load, widths, factor) -> tuple[float, float]:
+    """Fall gain and rise over fall gain of a stage at the given drawn widths."""
     devices = [device for device in subckt.devices if device.name in stage.devices]
-    total = {device.name: widths[device.name] * device.m for device in devices}
+    total = {device.name: widths[device.name] * device.m * factor[device.name] for device in devices}
     pull_down = equivalent_width(devices, "nfet", stage.output, total)
     pull_up = equivalent_width(devices, "pfet", stage.output, total)
     gain = load / ((1 + ratio) * pull_down)
@@ -234,12 +311,14 @@ def _limits(subckt, input_limit, pfet_cap, row):
     return input_limit, pfet_cap
 
 
-def size(subckt, ratio, input_limit=None, pfet_cap=None, row=None) -> Sizing:
+def size(subckt, ratio, input_limit=None, pfet_cap=None, row=None, currents=None) -> Sizing:
     """Stage sizes with equal gains, the largest nfet at the input limit, pfets capped.
 
-    Stage k of size s gets nfets of depth * s and pfets of ratio * depth * s. The gains
+    Stage k of size s gets nfets of depth * s and pfets of ratio * depth * s at 0.15 um, and a
+    device at another length is drawn that width over its strength factor. The gains
     Cout / ((1 + ratio) s) are made equal by a damped power iteration, because the loads are
-    linear in the sizes apart from the pfet cap.
+    linear in the sizes apart from the pfet cap. The input limit holds the strongest nfet, as a
+    0.15 um width; the pfet cap holds the drawn width.
     """
     if isinstance(ratio, bool) or not isinstance(ratio, (int, float)) or not math.isfinite(ratio) or ratio <= 0:
         raise SizerError(f"strength ratio {ratio!r} is not a positive number")
@@ -250,6 +329,7 @@ def size(subckt, ratio, input_limit=None, pfet_cap=None, row=None) -> Sizing:
 
     stages = find_stages(subckt)
     devices = {device.name: device for device in subckt.devices}
+    factor = {name: strength_factor(subckt.name, device, currents) for name, device in devices.items()}
     stage_of, depth = {}, {}
     for stage in stages:
         members = [devices[name] for name in stage.devices]
@@ -262,8 +342,9 @@ def size(subckt, ratio, input_limit=None, pfet_cap=None, row=None) -> Sizing:
             width = depth[name] * sizes[stage_of[name]] / device.m
             if device.kind == "pfet":
                 width *= ratio
-                if pfet_cap is not None:
-                    width = min(width, pfet_cap)
+            width /= factor[name]
+            if device.kind == "pfet" and pfet_cap is not None:
+                width = min(width, pfet_cap)
             widths[name] = width
         return widths
 
@@ -290,12 +371,12 @@ def size(subckt, ratio, input_limit=None, pfet_cap=None, row=None) -> Sizing:
     rounded_loads, _ = stage_loads(subckt, stages, widths)
     for stage in stages:
         stage.load = loads[stage.output]
-        stage.gain, stage.imbalance = stage_figures(subckt, stage, ratio, loads[stage.output], balanced)
+        stage.gain, stage.imbalance = stage_figures(subckt, stage, ratio, loads[stage.output], balanced, factor)
         stage.rounded_gain, stage.rounded_imbalance = stage_figures(subckt, stage, ratio,
-                                                                rounded_loads[stage.output], widths)
+                                                                rounded_loads[stage.output], widths, factor)
 
     return Sizing(subckt.name, ratio, input_limit, pfet_cap, stages, stage_of, depth, sizes,
-                  balanced, widths, reference, iteration, longest_path(subckt, stages))
+                  balanced, widths, reference, iteration, longest_path(subckt, stages), factor)
 
 
 def round_width(kind, width, finger_max, cap=None) -> float:
@@ -330,6 +411,7 @@ def compare(subckt, sizing) -> list[dict]:
             "kind": device.kind,
             "stage": sizing.stage_of[device.name],
             "depth": sizing.depth[device.name],
+            "l_um": device.l,
             "cdl_w_um": device.w,
             "sizer_w_um": sized,
             "difference_um": difference,
@@ -348,7 +430,7 @@ def write_csv(rows, path) -> None:
         writer = csv.writer(handle)
         writer.writerow(COLUMNS)
         for row in rows:
-            writer.writerow([row["device"], row["kind"], row["stage"], row["depth"],
+            writer.writerow([row["device"], row["kind"], row["stage"], row["depth"], f"{row['l_um']:g}",
                              f"{row['cdl_w_um']:g}", f"{row['sizer_w_um']:.2f}", f"{row['difference_um']:+.3f}",
                              "yes" if row["within_one_step"] else "no", row["note"]])
 
@@ -368,7 +450,7 @@ def read_csv(path) -> list[dict]:
         row = dict(zip(COLUMNS, fields))
         try:
             row["depth"] = int(row["depth"])
-            for key in ("cdl_w_um", "sizer_w_um", "difference_um"):
+            for key in ("l_um", "cdl_w_um", "sizer_w_um", "difference_um"):
                 row[key] = float(row[key])
         except ValueError as error:
             raise SizerError(f"{path}:{number}: {error}") from None

@@ -1,4 +1,5 @@
 import dataclasses
+import json
 from pathlib import Path
 
 import pytest
@@ -10,6 +11,8 @@ from sameheightsynth.strength import StrengthError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "sizer"
+BEFORE = Path(__file__).parent / "fixtures" / "sizer_before"
+CENTRAL = ("sa_xor2_1", "sa_xnor2_1", "sa_eq2_1", "sa_cmpgt_1")
 RATIO = 3.57
 
 
@@ -164,6 +167,31 @@ def test_bad_strength_file_stops_the_sizer(name, reason):
     assert reason in str(error.value)
 
 
+@pytest.mark.parametrize("name, reason", [
+    ("absent", "is missing: run make strength"),
+    ("garbled", "not JSON"),
+    ("on_current_absent", "no 'on_current_a_per_um' entry"),
+    ("on_current_no_pfet", "no on-currents of pfet_01v8_hvt"),
+    ("on_current_text", "on-current 'fast' at '0.25' um is not a positive number"),
+    ("on_current_zero", "on-current 0 at '0.5' um is not a positive number"),
+    ("on_current_bad_length", "length 'short' is not a number"),
+    ("on_current_no_length", "no nfet_01v8 on-current at L = 0.25 um"),
+])
+def test_bad_on_current_entry_stops_the_sizer(name, reason):
+    path = CASES / f"{name}.json"
+    with pytest.raises(SizerError) as error:
+        sizer.load_on_currents(path)
+    assert str(path) in str(error.value)
+    assert reason in str(error.value)
+
+
+def test_build_stops_without_on_currents(tmp_path, capsys):
+    (tmp_path / "strength.json").write_text((CASES / "on_current_absent.json").read_text())
+    assert cli.main(["build", str(ROOT / "cells" / "sa_xnor2_1.cdl"), "--out", str(tmp_path)]) == 1
+    assert "no 'on_current_a_per_um' entry: run make strength" in capsys.readouterr().err
+    assert not (tmp_path / "gds").exists()
+
+
 def test_build_stops_without_strength_file(tmp_path, capsys):
     assert cli.main(["build", str(ROOT / "cells" / "sa_xnor2_1.cdl"), "--out", str(tmp_path)]) == 1
     assert "run make strength" in capsys.readouterr().err
@@ -288,6 +316,7 @@ def test_csv_round_trip(tmp_path):
     assert [entry["device"] for entry in back] == ["MNa", "MNb", "MPa", "MPb"]
     assert [entry["sizer_w_um"] for entry in back] == [entry["sizer_w_um"] for entry in rows]
     assert [entry["cdl_w_um"] for entry in back] == [0.42, 0.42, 1.0, 1.0]
+    assert [entry["l_um"] for entry in back] == [0.15] * 4
     assert [entry["within_one_step"] for entry in back] == [entry["within_one_step"] for entry in rows]
 
 
@@ -295,6 +324,7 @@ def test_csv_round_trip(tmp_path):
     ("absent.csv", "is missing: run make cells"),
     ("wrong_header.csv", "header is not"),
     ("bad_width.csv", "could not convert"),
+    ("bad_length.csv", "could not convert string to float: 'long'"),
     ("no_rows.csv", "no devices"),
 ])
 def test_bad_sizing_csv(name, reason):
@@ -314,3 +344,111 @@ def test_cdl_widths_follow_the_sizer(cdl):
         f"{subckt.name}.sizing.csv is older than its CDL: run make cells"
     found = sizer.disagreements(rows)
     assert not found, f"{subckt.name}:\n  " + "\n  ".join(found)
+
+
+# gate length
+
+def currents():
+    return sizer.load_on_currents(CASES / "good.json")
+
+
+def at_length(subckt, kind, length):
+    devices = [dataclasses.replace(device, l=length) if device.kind == kind else device
+               for device in subckt.devices]
+    return dataclasses.replace(subckt, devices=devices)
+
+
+def test_long_nfets_of_a_nand2_are_drawn_wider():
+    short = sizer.size(case("nand2_1"), RATIO, currents=currents())
+    long = sizer.size(case("nand2_long_1"), RATIO, currents=currents())
+    assert short.widths["MNa"] == short.widths["MNb"] == 0.65
+    assert long.widths["MNa"] == long.widths["MNb"] == 0.92
+    # both stacks are as strong as 0.65 um at 0.15 um, two in series acting as one of 0.325 um
+    assert long.balanced["MNa"] * long.factor["MNa"] == pytest.approx(short.balanced["MNa"])
+    assert sizer.equivalent_width(case("nand2_long_1").devices, "nfet", "Y",
+                                  {name: long.balanced[name] * long.factor[name] for name in ("MNa", "MNb")}) \
+        == pytest.approx(0.325)
+
+
+def test_hand_calculation_of_a_long_nfet():
+    # nfet_01v8 at tt carries 335.396 uA/um at 0.25 um and 476.884 uA/um at 0.15 um, 0.7033 of it,
+    # which is 17% over the first-order 0.15 / 0.25 = 0.6, so the measured figure holds. The input
+    # limit puts 0.65 um at 0.15 um in each nfet of the stack, drawn 0.65 / 0.7033 = 0.9242 um.
+    sizing = sizer.size(case("nand2_long_1"), RATIO, currents=currents())
+    assert sizing.factor["MNa"] == pytest.approx(0.70331, abs=1e-5)
+    assert sizing.balanced["MNa"] == pytest.approx(0.92420, abs=1e-5)
+    assert sizing.widths["MNa"] == 0.92
+
+
+def test_hand_calculation_of_a_long_pfet():
+    # pfet_01v8_hvt at 0.25 um carries 0.5920 of its 0.15 um current, 1.3% under the first-order
+    # 0.6, so 0.6 holds. With an input limit of 0.42 um the stage size is 0.21 um, the pfet needs
+    # 3.57 x 0.21 = 0.7497 um at 0.15 um and is drawn 0.7497 / 0.6 = 1.2495 um.
+    nand2 = at_length(dataclasses.replace(case("nand2_1"), name="nand2"), "pfet", 0.25)
+    sizing = sizer.size(nand2, RATIO, input_limit=0.42, currents=currents())
+    assert sizing.factor["MPa"] == 0.15 / 0.25
+    assert sizing.balanced["MPa"] == pytest.approx(1.2495, abs=1e-6)
+    assert sizing.widths["MPa"] == 1.25
+
+
+def test_gate_load_counts_the_gate_area():
+    buf = at_length(case("buf"), "pfet", 0.30)
+    sizing = sizer.size(buf, RATIO, input_limit=0.42, currents=currents())
+    second = sizing.balanced["MN2"] + sizing.balanced["MP2"] * 0.30 / 0.15
+    assert sizing.stages[0].load == pytest.approx(second)
+    assert sizer.gate_widths(buf, {"MN1": 0.5, "MP1": 0.7, "MN2": 0.5, "MP2": 0.7}) == \
+        pytest.approx({"A": 0.5 + 1.4, "mid": 0.5 + 1.4})
+
+
+def table_at(ratio_to_first, length=0.25):
+    """On-currents whose figure at the length is the first-order one times the given ratio."""
+    table = {kind: dict(values) for kind, values in currents().items()}
+    table["nfet"][length] = table["nfet"][0.15] * 0.15 / length * ratio_to_first
+    return table
+
+
+@pytest.mark.parametrize("ratio_to_first, measured", [(1.09, False), (0.91, False), (1.11, True), (0.89, True)])
+def test_measured_current_takes_over_beyond_10_percent(ratio_to_first, measured):
+    device = at_length(case("nand2_1"), "nfet", 0.25).devices[0]
+    factor = sizer.strength_factor("nand2_1", device, table_at(ratio_to_first))
+    assert factor == pytest.approx(0.6 * ratio_to_first if measured else 0.6)
+
+
+@pytest.mark.parametrize("ratio_to_first, factor", [(1.09, 0.6), (1.11, 0.6 * 1.11), (0.91, 0.6), (0.89, 0.6 * 0.89)])
+def test_drawn_width_follows_the_factor(ratio_to_first, factor):
+    sizing = sizer.size(case("nand2_long_1"), RATIO, currents=table_at(ratio_to_first))
+    assert sizing.balanced["MNa"] == pytest.approx(0.65 / factor)
+
+
+def test_length_missing_from_the_table_stops_the_sizer():
+    with pytest.raises(SizerError) as error:
+        sizer.size(at_length(case("nand2_1"), "pfet", 0.22), RATIO, currents=currents())
+    assert "nand2_1: pfet MPa is at L = 0.22 um" in str(error.value)
+    assert "no measured on-current" in str(error.value)
+
+
+def test_long_device_needs_the_table():
+    with pytest.raises(SizerError, match="nand2_long_1: nfet MNa is at L = 0.25 um, and without the measured"):
+        sizer.size(case("nand2_long_1"), RATIO)
+
+
+# the central cells, every device at 0.15 um
+
+@pytest.mark.parametrize("name", CENTRAL)
+def test_central_cells_size_as_before(name, tmp_path):
+    before = json.loads((BEFORE / "before.json").read_text())
+    subckt = read_cell(ROOT / "cells" / f"{name}.cdl")
+    sizing = sizer.size(subckt, before["ratio"], currents=currents())
+    recorded = before["cells"][name]
+    assert sizing.balanced == recorded["balanced"]
+    assert sizing.widths == recorded["widths"]
+    assert [stage.gain for stage in sizing.stages] == recorded["gains"]
+    assert [stage.rounded_imbalance for stage in sizing.stages] == recorded["rounded_imbalance"]
+
+    path = tmp_path / f"{name}.sizing.csv"
+    sizer.write_csv(sizer.compare(subckt, sizing), path)
+    lines = path.read_text().splitlines()
+    column = sizer.COLUMNS.index("l_um")
+    assert {line.split(",")[column] for line in lines[1:]} == {"0.15"}
+    without = "\n".join(",".join(line.split(",")[:column] + line.split(",")[column + 1:]) for line in lines)
+    assert without + "\n" == (BEFORE / f"{name}.sizing.csv").read_text().replace("\r\n", "\n")
