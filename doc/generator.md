@@ -301,6 +301,16 @@ The two estimates must agree within 40%; they differ by 3.5%. With a 1 ns input 
 inverter's ratio falls to 2.39, because the input slope then weighs in, so the check keeps
 the sharp ramp.
 
+A device at a longer gate length is first sized as a 0.15 um device and then drawn wider by
+its strength factor, which is 0.15 / L in the first order. `make strength` also measures the
+on-current of both devices at every length the sizer knows (0.15 to 1.0 um, same bias), and
+where I(L) / I(0.15) is more than 10% from 0.15 / L the measured ratio is used instead. At tt
+this is the case for nfet_01v8 from 0.25 um on (0.703 at 0.25 um against 0.6), while the hvt
+pfet stays within 10% of the first order at every length. The input limit holds the
+strongest nfet as a 0.15 um width, and the pfet cap holds the drawn width. A gate loads its
+input net as W L / 0.15, because its capacitance goes with its area. The sizing report gives
+each device's length.
+
 The CDL files carry the final widths, and `make cells` writes each device's CDL width beside
 the sizer's in build/reports/CELL.sizing.csv. A test fails when the two differ by more than
 0.01 um without a reason on the device line. Every width is the sizer's except the
