@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 CELLS ?= sa_xor2_1 sa_xnor2_1 sa_eq2_1 sa_cmpgt_1
 SIGNOFF ?= signoff
 JOBS ?= 2
-SOURCES := $(filter-out sameheightsynth/block.py sameheightsynth/pin_access.py,$(wildcard sameheightsynth/*.py)) rules/sky130.toml template/sky130_hd.toml
+SOURCES := $(filter-out sameheightsynth/block.py sameheightsynth/pin_access.py sameheightsynth/lengths.py,$(wildcard sameheightsynth/*.py)) rules/sky130.toml template/sky130_hd.toml
 
 export PYTHONHASHSEED := 0
 
