@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 CELLS ?= sa_xor2_1 sa_xnor2_1 sa_eq2_1 sa_cmpgt_1
 SIGNOFF ?= signoff
 JOBS ?= 2
-SOURCES := $(filter-out sameheightsynth/block.py sameheightsynth/pin_access.py,$(wildcard sameheightsynth/*.py)) rules/sky130.toml template/sky130_hd.toml
+SOURCES := $(filter-out sameheightsynth/block.py sameheightsynth/pin_access.py sameheightsynth/lengths.py,$(wildcard sameheightsynth/*.py)) rules/sky130.toml template/sky130_hd.toml
 
 export PYTHONHASHSEED := 0
 
@@ -46,6 +46,14 @@ build/gate_capacitance.json: sameheightsynth/gate_capacitance.py sameheightsynth
 		signoff/cells.toml \
 		| $(VENV)/installed
 	$(PY) -m sameheightsynth.gate_capacitance
+
+# off and on current per um at every gate length the sizer knows, at each corner of the limits
+.PHONY: lengths
+lengths: build/reports/lengths.csv
+
+build/reports/lengths.csv: sameheightsynth/lengths.py sameheightsynth/strength.py sameheightsynth/batch.py \
+		sameheightsynth/characterise.py signoff/cells.toml signoff/cells.limits.toml | $(VENV)/installed
+	$(PY) -m sameheightsynth.lengths
 
 extract: cells
 	$(SIGNOFF) extract signoff/cells.toml $(CELLS)
