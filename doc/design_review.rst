@@ -297,6 +297,27 @@ says that the part is not built yet. "make check" is the test command of the REA
      - The LEF lists every mcon, under its pin where the net is a port and under OBS otherwise,
        as the platform's LEF of the kit's cells does.
      - signoff's routed check (DRC of the block).
+   * - 36
+     - A longer channel could not be drawn. tech.py fixed the gate length at 0.15 um, every
+       pitch and the pad positions used it, one poly line spanned both rows of a column, and
+       Finger.l was carried but never read, so a CDL line with l=0.25 built a 0.15 um gate and
+       failed LVS. The sizer's stack rule, the gate capacitance of the Elmore report and the
+       CDL reader ignored L.
+     - medium
+     - Each finger keeps its CDL length. A pitch adds the facing half-lengths of the two gates
+       in the row of the gap to the rule's spacing, a column whose nfet and pfet differ in
+       length changes width inside the pad bar, and a pad may sit anywhere that it and its gate
+       line cover one another. The sizer sizes at 0.15 um and draws the width over the strength
+       factor (0.15 / L, or the measured on-current ratio where that differs by more than 10%),
+       and counts a gate's load by its area. The router and the Elmore bench take the gate
+       capacitance measured at each length. The CDL reader refuses a length off the 5 nm grid or
+       outside the kit's model bins, with the file and line.
+     - ``tests/test_gate_length.py`` (every gap at 0.15 and 1.0 um on both sides exactly at its
+       rule, the jog, the antenna areas of both test cells); the test cells
+       tests/cases/lengths/len_nand2_1 and len_inv2_1 through signoff's drc, lvs and abutment
+       checks with tests/cases/lengths/lengths.toml, run by hand; ``tests/test_sizer.py`` (a NAND2
+       at 0.25 um, the 10% switch both ways); ``tests/test_bins.py``, ``tests/test_netlist.py``;
+       ``tests/test_lengths.py``; the central cells' LEF unchanged (signoff's rebuilt check).
    * - 39
      - The router draws a wire as overlapping rectangles, one per grid step. Taken one by one as
        resistors they act in parallel wherever they overlap, and the li1 from the driving contact

@@ -11,7 +11,7 @@ from sameheightsynth.strength import StrengthError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "sizer"
-BEFORE = Path(__file__).parent / "fixtures" / "sizer_before"
+BEFORE = Path(__file__).parent / "cases" / "sizer_before"
 CENTRAL = ("sa_xor2_1", "sa_xnor2_1", "sa_eq2_1", "sa_cmpgt_1")
 RATIO = 3.57
 

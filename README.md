@@ -30,7 +30,7 @@ alone), `make pin-access` (OpenROAD's pin access on each cell in its four orient
 and Liberty only), `make views` (copies the built LEF, Liberty and Verilog over the committed
 lef/, lib/ and verilog/, to be run before committing a change that moves them), `make rules` and
 `make template` (regenerate rules/sky130.toml and template/sky130_hd.toml from the kit),
-`make strength` (the pfet to nfet strength ratio from ngspice), `make gate-capacitance` (nfet_01v8 and
+`make strength` (the pfet to nfet strength ratio and the on-current of both devices at each measured gate length from ngspice), `make lengths` (off and on current of both devices from 0.15 to 1.0 um at tt and ss, into build/reports/lengths.csv), `make gate-capacitance` (nfet_01v8 and
 pfet_01v8_hvt gate capacitance per um of width at each measured gate length from ngspice, for the Elmore report), `make bench-cells` (each cell
 built alone on one core, with its time), and `make versus-kit` and `make versus-kit-c` (delay,
 energy and leakage of our cells beside the kit's at tt, on the rc extraction or with both sides

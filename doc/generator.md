@@ -452,3 +452,23 @@ above, against 24.30 fJ for half of 15 fF times (1.8 V) squared, so the load is 
 and on the right edge. For the input capacitance, pin A of sa_xor2_1 carries 3.07 um of gate
 at L = 0.15 um, which at about 8 fF/um2 of thin gate oxide is 3.7 fF before overlap and
 wiring, against the bench's 4.86 fF.
+
+## Gate length against current
+
+`make lengths` sweeps both devices at W = 1 um from 0.15 to 1.0 um at tt and ss, with the
+[spice] options of signoff/cells.toml, and writes build/reports/lengths.csv, which the leakage
+study chooses lengths from. The off current is the drain current at Vgs = 0 and |Vds| = vdd,
+the on current at |Vgs| = |Vds| = vdd. Three of its lengths, from the run on the build of
+commit 3fb74b1:
+
+| Device | Corner | Off at 0.15 / 0.18 / 0.25 um (pA/um) | On at 0.15 / 0.18 / 0.25 um (uA/um) |
+|---|---|---|---|
+| nfet_01v8 | tt | 0.217 / 0.021 / 0.042 | 476.9 / 413.3 / 335.4 |
+| nfet_01v8 | ss | 2.37 / 0.341 / 1.57 | 281.9 / 244.8 / 199.3 |
+| pfet_01v8_hvt | tt | 1.52 / 0.342 / 0.033 | 133.7 / 120.5 / 79.2 |
+| pfet_01v8_hvt | ss | 0.710 / 0.255 / 0.040 | 85.2 / 72.3 / 46.1 |
+
+The currents are not monotonic in L, because the kit's models are binned by length. The off
+current of an nfet is least near 0.18 um at both corners, where it keeps 87% of its 0.15 um on
+current at tt. That of an hvt pfet is least near 0.25 um at tt (59% of the on current) and
+0.30 um at ss.
