@@ -6,7 +6,8 @@ PY := $(VENV)/bin/python
 CELLS ?= sa_xor2_1 sa_xnor2_1 sa_eq2_1 sa_cmpgt_1
 SIGNOFF ?= signoff
 JOBS ?= 2
-SOURCES := $(filter-out sameheightsynth/block.py sameheightsynth/pin_access.py sameheightsynth/lengths.py,$(wildcard sameheightsynth/*.py)) rules/sky130.toml template/sky130_hd.toml
+SOURCES := $(filter-out sameheightsynth/block.py sameheightsynth/pin_access.py sameheightsynth/lengths.py \
+	sameheightsynth/sleep.py sameheightsynth/block_sleep.py,$(wildcard sameheightsynth/*.py)) rules/sky130.toml template/sky130_hd.toml
 
 export PYTHONHASHSEED := 0
 
@@ -154,6 +155,23 @@ block-sim-routed:
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1 -o $(BLOCK_SIM)/routed.vvp -s rangecmp6_tb \
 		block/rangecmp6_tb.v $(BLOCK)/6_final.v $(OUR_VERILOG) $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 	$(call run_bench,routed)
+
+# The block in sleep (doc/block.md): the sleep states of every cell at address 0 over every stored
+# value, the Liberty leakage of the instances at each of the 64 addresses with the kit's tt Liberty
+# beside ours, and one ngspice operating point of the routed netlist at address 0. It fails when
+# one of our instances leaves the band about its Liberty state. sleep-states-check holds the
+# derived states against a table such as the leakage study's.
+KIT_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+SLEEP_TABLE ?= study/sleep_states.toml
+.PHONY: block-sleep sleep-states-check
+block-sleep: $(BLOCK)/6_final.gds | $(VENV)/installed
+	$(PY) -m sameheightsynth.block_sleep --netlist $(BLOCK)/6_final.v --def $(BLOCK)/6_final.def \
+		--rtl block/rangecmp6.v --liberty lib/$(LIBRARY_tt).lib --kit-liberty $(KIT_LIBERTY) \
+		--kit-spice $(KIT_SPICE) --extracted build/extracted --reports build/reports --run build/block_sleep
+
+sleep-states-check: | $(VENV)/installed
+	$(PY) -m sameheightsynth.sleep compare build/reports/sleep_states.toml $(SLEEP_TABLE)
 
 # OpenROAD's pin access of every listed cell in each orientation, at the first PIN_ACCESS_PHASES of
 # the 17 phases of the met1 x tracks against the sites (all 17 took 15 to 18 minutes of one core

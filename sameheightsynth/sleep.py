@@ -406,6 +406,7 @@ def check_cells(netlist, models):
 
 
 def drivers(netlist, models):
+    check_cells(netlist, models)
     found = {}
 
     def drive(net, source):
@@ -460,7 +461,6 @@ def evaluate(netlist, models, inputs, overrides=None):
     """Every instance's input state with the input port bits at the given levels. A net in overrides
     takes that level in place of its driver's."""
     overrides = overrides or {}
-    check_cells(netlist, models)
     driven = drivers(netlist, models)
     missing = [net for net in netlist.inputs if net not in inputs]
     extra = sorted(set(inputs) - set(netlist.inputs))
