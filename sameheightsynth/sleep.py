@@ -17,7 +17,6 @@ from liberty.parser import LibertyParser
 
 from . import function as functions
 from .layout import replace_atomically
-from .netlist import POWER_PORTS
 
 OURS, KIT = "ours", "kit"
 POWER_UNIT = re.compile(r"(1|10|100)([munpf]?)W")
@@ -654,10 +653,6 @@ def sleep_states(netlist, models, stored, port="addr", address=0):
             if name not in holders:
                 holders.append(name)
     return SleepStates(cells)
-
-
-def state_sets(table):
-    return {cell: set(entry["states"]) for cell, entry in table.cells.items()}
 
 
 def differences(derived, expected):
