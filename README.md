@@ -24,7 +24,9 @@ ngspice, Yosys, OpenROAD, KLayout and Icarus Verilog on the PATH, OpenROAD-flow-
 Other targets: `make block` (rangecmp6 on the central cells, synthesised, placed and routed by
 OpenROAD-flow-scripts into build/block, doc/block.md), `make block-sim` (its Icarus testbench
 over all 64 addresses on the RTL and the routed netlist; `make block-sim-rtl` for the RTL
-alone), `make pin-access` (OpenROAD's pin access on each cell in its four orientations;
+alone), `make block-sleep` (the block's sleep states, its Liberty leakage at each address and one ngspice
+operating point at address 0 into build/reports; `make sleep-states-check` holds the states against
+a table), `make pin-access` (OpenROAD's pin access on each cell in its four orientations;
 `PIN_ACCESS_PHASES=17` also at every phase of the met1 tracks, 15 to 18 minutes of one core),
 `make cells` (GDS and LEF only), `make extract`, `make liberty` (characterisation
 and Liberty only), `make views` (copies the built LEF, Liberty and Verilog over the committed

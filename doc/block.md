@@ -118,3 +118,84 @@ dump between iterations, and its final report is empty.
 Antenna repair after global routing found no violation and inserted no diode, and the check
 after detailed routing found no net or pin violation. The run report is in
 build/block/router_report.json.
+
+## Sleep
+
+In sleep the decoder's address is parked at zero and the stored bits keep their values. `make
+block-sleep` (sameheightsynth/sleep.py and sameheightsynth/block_sleep.py) finds the state that
+every instance of the routed netlist then holds, adds up the Liberty leakage of those states,
+and checks our instances against one ngspice operating point of the block.
+
+### Sleep states
+
+The states are derived from build/block/6_final.v, not written by hand. Every instance is
+evaluated from the `function` attributes of the Liberty that holds its cell: ours from
+lib/sameheightsynth__tt_025C_1v80.lib and the kit's from its tt Liberty, both read with the
+liberty-parser package. The conb_1 ties give their constants. The stored bits reach the
+netlist as ties, so the reader follows STORED in block/rangecmp6.v to the pins that take its
+bits (B of each `slice[i].cmp`, B1 and B0 of `top_group`), checks that their ties hold
+100000, and then puts each of the 64 stored values on those tie nets with the address at zero.
+A cell's sleep states are every input state that one of its instances holds in those 64
+evaluations.
+
+| Cell | Pins | Sleep states | Held by |
+|---|---|---|---|
+| sa_cmpgt_1 | EQ_in GT_in A B | 0000, 0001, 1000, 1001 | the six slices (slice 5 only 1000 and 1001) |
+| sa_eq2_1 | A1 A0 B1 B0 | 0000, 0001, 0010, 0011 | top_group |
+| sa_xnor2_1 | A B | 00 | par01, par23 |
+| sa_xor2_1 | A B | 00, 11 | par45 and par_out at 00, par0123 at 11 |
+
+With the block's own value 100000, slice 5 sits at 1001 and slices 4 to 0 at 0000. The table is
+written to build/reports/sleep_states.toml, one `[cells.NAME]` table a cell with `pins` in CDL
+port order and `states` as strings of levels in that order (a state may also be given as an
+inline table of pin levels). `make sleep-states-check SLEEP_TABLE=path` fails, naming every
+state found on one side only, unless the table at the path holds exactly the derived states
+of our cells. It defaults to study/sleep_states.toml.
+
+### Leakage at every address
+
+For each of the 64 addresses, with the stored value 100000, every instance takes the Liberty
+leakage of the `when` group that holds its state. A cell without inputs (conb_1) takes its
+cell_leakage_power. The totals are written to build/reports/block_sleep.csv, with our part and
+the kit's apart. A local `make block` and `make block-sleep` on commit f52aeec gave these
+figures at address 0.
+
+| Part | Instances | Leakage at address 0 (pW) |
+|---|---|---|
+| ours | 12 | 67.36 |
+| the kit's | 25 | 110.33 |
+| total | 37 | 177.69 |
+
+Address 0 ranks 53 of the 64 addresses by the total and 38 by our part alone (1 = least). The
+least total is 146.24 pW at 110100 and the greatest 183.64 pW at 001010. The ten ties give
+32.40 pW of the kit's part, 3.24 pW each in the kit's Liberty.
+
+### Operating point check
+
+The check is one ngspice operating point of the routed netlist at address 0, at tt. Our
+instances take their extracted netlists (build/extracted) and the kit's take the kit's SPICE
+netlists (sky130_fd_sc_hd.spice), with the [spice] options of signoff/cells.toml. Every
+instance has its own VPWR, VPB, VGND and VNB sources, and its leakage is read from its VPWR
+and VPB sources alone. The rails are set as the characteriser sets them, with VPWR and VPB at
+0 V and VGND, VNB and a low input at -1.8 V. Every net name takes a prefix in the deck,
+because ngspice's control language reads nets named eq and gt as operators. The check also
+fails when a net sits more than 2% of the supply away from its evaluated level.
+
+Each of our instances must read its Liberty state to within 0.95 to 1.05, the band that the
+Specification limits of the sameheightsynth library set for Liberty leakage (its leakage specs). In the run above our twelve
+instances read 0.999998 to 1.000013. The kit's instances are listed beside the kit's Liberty
+and not judged. Its buffers and or2_1 read 0.55 (or2_1) to 2.04 (buf_4) times their Liberty
+states, and the ties draw nothing, because the resistors of conb_1 carry no current into a
+gate. The DEF places 219 fill cells and 27 tapvpwrvgnd_1 that the routed netlist leaves out.
+Their SPICE netlists hold no device, so they have no leakage path and are left out of both the
+sum and the operating point. A decap would be left out too, because its transistors have drain,
+source and body on one rail and the kit's models leave gate tunnelling out (igcmod and igbmod
+are 0).
+
+| Report | Contents |
+|---|---|
+| build/reports/sleep_states.toml | the derived sleep states, with the instances that hold each |
+| build/reports/block_sleep.csv | address, its bits, our part, the kit's part and the total (pW) |
+| build/reports/block_sleep_op.csv | every instance's state, Liberty figure, operating point and ratio |
+| build/reports/block_sleep.json | all of the above and the rank |
+| build/reports/block_sleep.md | the summary for the leakage study's report, with the instance table |
