@@ -764,7 +764,8 @@ def main(argv=None):
     except SleepError as error:
         print(f"sleep: {error}", file=sys.stderr)
         return 1
-    print(f"sleep: {arguments.table} holds the derived states of {len(derived)} cells")
+    ours = sorted(cell for cell, entry in derived.items() if entry["side"] == OURS)
+    print(f"sleep: {arguments.table} holds the derived states of {' '.join(ours)}")
     return 0
 
 
