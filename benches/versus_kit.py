@@ -20,11 +20,32 @@ from sameheightsynth import function, strength
 ROOT = Path(__file__).resolve().parents[1]
 KIT_PREFIX = "sky130_fd_sc_hd__"
 
-PROCESS = "tt"
-VDD = 1.8
-TEMPERATURE = 25
-SUPPLIES = {"VPWR": VDD, "VPB": VDD, "VGND": 0.0, "VNB": 0.0}
-LOW, HIGH = 0.1 * VDD, 0.9 * VDD
+
+@dataclass(frozen=True)
+class Conditions:
+    """Process corner, supply (V), temperature (C) and input ramp from 0 to 100% (s) of a deck."""
+    process: str = "tt"
+    vdd: float = 1.8
+    temperature: float = 25
+    ramp: float = 0.1e-9
+
+    @property
+    def supplies(self):
+        return {"VPWR": self.vdd, "VPB": self.vdd, "VGND": 0.0, "VNB": 0.0}
+
+    @property
+    def low(self):
+        return 0.1 * self.vdd
+
+    @property
+    def high(self):
+        return 0.9 * self.vdd
+
+
+# this bench's own corner
+TT = Conditions()
+PROCESS, VDD, TEMPERATURE, RAMP = TT.process, TT.vdd, TT.temperature, TT.ramp
+SUPPLIES = TT.supplies
 
 # loads by name, the reference being four times the cell's largest input capacitance
 FIXED_LOADS = {"5fF": 5e-15, "20fF": 20e-15}
@@ -33,7 +54,6 @@ REFERENCE_INPUTS = 4
 LOAD_NAMES = (*FIXED_LOADS, REFERENCE)
 
 # arc transients, a rising and a falling input edge, each with its own energy window
-RAMP = 0.1e-9
 EDGE_UP, EDGE_DOWN, STOP = 1e-9, 6e-9, 11e-9
 STEP = 1e-12
 WINDOW = EDGE_DOWN - EDGE_UP
@@ -108,8 +128,9 @@ def pin_directions(name, path):
         raise BenchError(f"{name}: {error}") from None
 
 
-def read_cell(name, root=ROOT, netlist=None):
-    """The cell as benched, from its extracted netlist unless another netlist is given."""
+def read_cell(name, root=ROOT, netlist=None, schematic=None):
+    """The cell as benched, from its extracted netlist unless another netlist is given, with its pins'
+    directions from its own schematic (the kit's CDL or cells/NAME.cdl) unless another is given."""
     root = Path(root)
     if netlist is None:
         netlist = root / "build/extracted" / f"{name}.spice"
@@ -118,7 +139,8 @@ def read_cell(name, root=ROOT, netlist=None):
         if not netlist.is_file():
             raise BenchError(f"{name}: netlist {netlist} is missing")
     ports = subckt_ports(name, netlist)
-    schematic = kit_cdl() if name.startswith(KIT_PREFIX) else root / "cells" / f"{name}.cdl"
+    if schematic is None:
+        schematic = kit_cdl() if name.startswith(KIT_PREFIX) else root / "cells" / f"{name}.cdl"
     directions = pin_directions(name, schematic)
     if sorted(ports) != sorted(directions):
         raise BenchError(f"{name}: netlist ports {' '.join(ports)} differ from PININFO pins {' '.join(directions)}")
@@ -172,10 +194,10 @@ def constant(level):
     return f"[ 0 {number(level)} 1 {number(level)} ]"
 
 
-def header_text(options):
-    return (f".lib {model_library()} {PROCESS}\n"
+def header_text(options, conditions=TT):
+    return (f".lib {model_library()} {conditions.process}\n"
             f".option {options}\n"
-            f".temp {TEMPERATURE}\n")
+            f".temp {conditions.temperature:g}\n")
 
 
 def node(pin):
@@ -184,25 +206,25 @@ def node(pin):
     return pin if pin in SUPPLIES else f"pin_{pin.lower()}"
 
 
-def circuit_text(cell, header):
-    lines = [f"* versus_kit: {cell.name} at {PROCESS}, {VDD:g} V, {TEMPERATURE} C",
+def circuit_text(cell, header, conditions=TT):
+    lines = [f"* versus_kit: {cell.name} at {conditions.process}, {conditions.vdd:g} V, {conditions.temperature:g} C",
              f".include {header}",
              f".include {cell.netlist}",
              f"Xdut {' '.join(node(port) for port in cell.ports)} {cell.name}"]
-    lines += [f"V{supply.lower()} {supply} 0 {number(level)}" for supply, level in SUPPLIES.items()]
+    lines += [f"V{supply.lower()} {supply} 0 {number(level)}" for supply, level in conditions.supplies.items()]
     lines += [f"Vin_{pin.lower()} {node(pin)} 0 pwl(0 0 1 0)" for pin in cell.inputs]
     lines += [f"Cload_{pin.lower()} {node(pin)} 0 {number(FIXED_LOADS['5fF'])}" for pin in cell.outputs]
     return "\n".join(lines) + "\n"
 
 
-def drive(cell, state):
-    return [f"alter @vin_{pin.lower()}[pwl] = {constant(VDD * bit)}" for pin, bit in state.items()]
+def drive(cell, state, conditions=TT):
+    return [f"alter @vin_{pin.lower()}[pwl] = {constant(conditions.vdd * bit)}" for pin, bit in state.items()]
 
 
-def dc_lines(cell, state):
+def dc_lines(cell, state, conditions=TT):
     key = state_key(state)
     names = [f"dc_{key}_{output.lower()}" for output in cell.outputs]
-    lines = drive(cell, state) + ["op"]
+    lines = drive(cell, state, conditions) + ["op"]
     lines += [f"let {name} = v({node(output)})" for name, output in zip(names, cell.outputs)]
     lines += [f"let dc_{key}_ipwr = i(vvpwr)", f"let dc_{key}_ipb = i(vvpb)",
               f"print {' '.join(names)} dc_{key}_ipwr dc_{key}_ipb"]
@@ -215,14 +237,14 @@ def dc_names(cell, state):
     return [f"dc_{key}_{output.lower()}" for output in cell.outputs] + [f"dc_{key}_ipwr", f"dc_{key}_ipb"]
 
 
-def sensitised(cell, pin, side, output):
+def sensitised(cell, pin, side, output, conditions=TT):
     low = f"dc_{state_key(with_pin(side, pin, 0, cell))}_{output.lower()}"
     high = f"dc_{state_key(with_pin(side, pin, 1, cell))}_{output.lower()}"
-    return f"abs(${high} - ${low}) > {number(VDD / 2)}"
+    return f"abs(${high} - ${low}) > {number(conditions.vdd / 2)}"
 
 
-def any_sensitised(cell, pin, side):
-    return " | ".join(f"({sensitised(cell, pin, side, output)})" for output in cell.outputs)
+def any_sensitised(cell, pin, side, conditions=TT):
+    return " | ".join(f"({sensitised(cell, pin, side, output, conditions)})" for output in cell.outputs)
 
 
 def cin_lines(cell, pin, side):
@@ -241,25 +263,27 @@ def cin_lines(cell, pin, side):
             "end"]
 
 
-def arc_lines(cell, pin, side, index, load):
+def arc_lines(cell, pin, side, index, load, conditions=TT):
+    vdd, ramp = conditions.vdd, conditions.ramp
     prefix = arc_prefix(pin, side, index)
-    pulse = (f"[ 0 0 {number(EDGE_UP)} 0 {number(EDGE_UP + RAMP)} {number(VDD)} "
-             f"{number(EDGE_DOWN)} {number(VDD)} {number(EDGE_DOWN + RAMP)} 0 ]")
-    lines = [f"if {any_sensitised(cell, pin, side)}"]
+    pulse = (f"[ 0 0 {number(EDGE_UP)} 0 {number(EDGE_UP + ramp)} {number(vdd)} "
+             f"{number(EDGE_DOWN)} {number(vdd)} {number(EDGE_DOWN + ramp)} 0 ]")
+    lines = [f"if {any_sensitised(cell, pin, side, conditions)}"]
     lines += [f"  alter cload_{output.lower()} = {load}" for output in cell.outputs]
-    lines += [f"  {line}" for line in drive(cell, side)]
+    lines += [f"  {line}" for line in drive(cell, side, conditions)]
     lines += [f"  alter @vin_{pin.lower()}[pwl] = {pulse}",
               f"  tran {number(STEP)} {number(STOP)}"]
     lines += [f"  let {prefix}_load_{output.lower()} = @cload_{output.lower()}[capacitance]" for output in cell.outputs]
     lines += [f"  print {' '.join(f'{prefix}_load_{output.lower()}' for output in cell.outputs)}",
-              f"  meas tran {prefix}_inup when v({node(pin)})={number(VDD / 2)} rise=1",
-              f"  meas tran {prefix}_indown when v({node(pin)})={number(VDD / 2)} fall=1"]
+              f"  meas tran {prefix}_inup when v({node(pin)})={number(vdd / 2)} rise=1",
+              f"  meas tran {prefix}_indown when v({node(pin)})={number(vdd / 2)} fall=1"]
     for output in cell.outputs:
         name = f"{prefix}_{output.lower()}"
-        lines.append(f"  if {sensitised(cell, pin, side, output)}")
+        lines.append(f"  if {sensitised(cell, pin, side, output, conditions)}")
         for edge, start, end in (("up", EDGE_UP, EDGE_DOWN), ("down", EDGE_DOWN, STOP)):
             for percent in (20, 50, 80):
-                lines.append(f"    meas tran {name}_{edge}{percent} when v({node(output)})={number(VDD * percent / 100)} "
+                threshold = number(vdd * percent / 100)
+                lines.append(f"    meas tran {name}_{edge}{percent} when v({node(output)})={threshold} "
                              f"td={number(start)} cross=1")
             lines.append(f"    meas tran {name}_{edge}end find v({node(output)}) at={number(end - 0.1e-9)}")
         lines.append("  end")
@@ -297,14 +321,14 @@ def leakage_deck(cell, header, state):
 
 # ngspice run
 
-def run_ngspice(cell_name, deck_text, folder, options):
+def run_ngspice(cell_name, deck_text, folder, options, conditions=TT):
     """Write the deck and header.spice into the folder, run one ngspice there, and return its whole output."""
     if shutil.which("ngspice") is None:
         raise BenchError(f"{cell_name}: ngspice is not on PATH")
     if not model_library().is_file():
         raise BenchError(f"{cell_name}: model library {model_library()} is missing")
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(header_text(options))
+    (folder / "header.spice").write_text(header_text(options, conditions))
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n")
     deck = folder / "bench.sp"
     deck.write_text(deck_text)
@@ -345,10 +369,10 @@ def take(cell_name, values, name):
     return values[name]
 
 
-def level(cell_name, voltage, where):
-    if voltage <= LOW:
+def level(cell_name, voltage, where, conditions=TT):
+    if voltage <= conditions.low:
         return 0
-    if voltage >= HIGH:
+    if voltage >= conditions.high:
         return 1
     raise BenchError(f"{cell_name}: {where} is {voltage:.4g} V, not a logic level")
 
@@ -368,22 +392,22 @@ def worst(arcs, figure="delay_ps"):
     return max(arcs, key=lambda arc: arc[figure])
 
 
-def leakage_watts(cell_name, values, state):
+def leakage_watts(cell_name, values, state, conditions=TT):
     key = state_key(state)
-    power = -VDD * (take(cell_name, values, f"dc_{key}_ipwr") + take(cell_name, values, f"dc_{key}_ipb"))
+    power = -conditions.vdd * (take(cell_name, values, f"dc_{key}_ipwr") + take(cell_name, values, f"dc_{key}_ipb"))
     if power <= 0:
         raise BenchError(f"{cell_name}: supplies absorb {-power:.3g} W in state {state_label(state)}")
     return power
 
 
-def dc_figures(cell, values):
+def dc_figures(cell, values, conditions=TT):
     function, leakage = {}, {}
     for state in states(cell.inputs):
         key = state_key(state)
         function[key] = {output: level(cell.name, take(cell.name, values, f"dc_{key}_{output.lower()}"),
-                                       f"{output} in state {state_label(state)}")
+                                       f"{output} in state {state_label(state)}", conditions)
                          for output in cell.outputs}
-        leakage[key] = leakage_watts(cell.name, values, state)
+        leakage[key] = leakage_watts(cell.name, values, state, conditions)
     return function, leakage
 
 
@@ -400,19 +424,25 @@ def arcs_of(cell, function):
     return found
 
 
-def expected_names(cell, arcs):
+def arc_names(cell, pin, side, output, index):
+    prefix = arc_prefix(pin, side, index)
+    names = {f"{prefix}_load_{each.lower()}" for each in cell.outputs}
+    names.update((f"{prefix}_inup", f"{prefix}_indown"))
+    names.update(f"{prefix}_{output.lower()}_{edge}{kind}"
+                 for edge in ("up", "down") for kind in ("20", "50", "80", "end"))
+    names.update(f"{prefix}_{supply}_{edge}" for supply in ("pwr", "pb") for edge in ("up", "down"))
+    return names
+
+
+def expected_names(cell, arcs, indices=range(1, len(LOAD_NAMES) + 1), capacitance=True):
     names = set()
     for state in states(cell.inputs):
         names.update(dc_names(cell, state))
     for pin, side, output in arcs:
-        names.add(f"cin_{pin.lower()}_{state_key(side)}_q")
-        for index in range(1, len(LOAD_NAMES) + 1):
-            prefix = arc_prefix(pin, side, index)
-            names.update(f"{prefix}_load_{each.lower()}" for each in cell.outputs)
-            names.update((f"{prefix}_inup", f"{prefix}_indown"))
-            names.update(f"{prefix}_{output.lower()}_{edge}{kind}"
-                         for edge in ("up", "down") for kind in ("20", "50", "80", "end"))
-            names.update(f"{prefix}_{supply}_{edge}" for supply in ("pwr", "pb") for edge in ("up", "down"))
+        if capacitance:
+            names.add(f"cin_{pin.lower()}_{state_key(side)}_q")
+        for index in indices:
+            names.update(arc_names(cell, pin, side, output, index))
     return names
 
 
@@ -427,7 +457,8 @@ def capacitances(cell, values, arcs):
     return by_pin
 
 
-def arc_figures(cell, values, function, leakage, pin, side, output, index):
+def arc_figures(cell, values, function, leakage, pin, side, output, index, conditions=TT, load_name=None):
+    load_name = load_name or LOAD_NAMES[index - 1]
     prefix = arc_prefix(pin, side, index)
     measures = f"{prefix}_{output.lower()}"
     figures = []
@@ -436,8 +467,8 @@ def arc_figures(cell, values, function, leakage, pin, side, output, index):
         after_state = with_pin(side, pin, bit_after, cell)
         after = function[state_key(after_state)][output]
         where = (f"{output} after {pin} {'rises' if bit_after else 'falls'} with {state_label(side)}, "
-                 f"load {LOAD_NAMES[index - 1]}")
-        if level(cell.name, take(cell.name, values, f"{measures}_{edge}end"), where) != after:
+                 f"load {load_name}")
+        if level(cell.name, take(cell.name, values, f"{measures}_{edge}end"), where, conditions) != after:
             raise BenchError(f"{cell.name}: {where} does not settle to {after}")
         crossing = {percent: take(cell.name, values, f"{measures}_{edge}{percent}") for percent in (20, 50, 80)}
         slew = crossing[80] - crossing[20] if after > before else crossing[20] - crossing[80]
@@ -447,7 +478,7 @@ def arc_figures(cell, values, function, leakage, pin, side, output, index):
 
         # supply energy over the window less the final state's DC leakage over the same window
         charge = take(cell.name, values, f"{prefix}_pwr_{edge}") + take(cell.name, values, f"{prefix}_pb_{edge}")
-        energy = -VDD * charge - leakage[state_key(after_state)] * WINDOW
+        energy = -conditions.vdd * charge - leakage[state_key(after_state)] * WINDOW
 
         figures.append({"pin": pin, "side": state_label(side), "output": output,
                         "input": "rise" if bit_after else "fall", "output_edge": "rise" if after > before else "fall",
