@@ -481,6 +481,8 @@ def simulated_leakage(cells, text, vdd, temperature):
     for line in text.splitlines():
         match = PRINTED.match(line.strip())
         if not match:
+            if line.strip().startswith("leak_"):
+                raise BenchError(f"ngspice line {line.strip()[:80]!r} does not read as name = value")
             continue
         name, word = match[1], match[2]
         if not NUMBER.fullmatch(word):

@@ -279,6 +279,8 @@ def test_good_output():
      r"input B was -0.001 V, not 0 V, in state A:0 B:1"),
     ("TEMP = 25.000000", "TEMP = 27.000000", r"ran at 27 C, not at the corner's 25 C"),
     ("Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\n", "", r"ran 0 operating points, not 4"),
+    ("leak_1_2_vpb = -6.564724919e-13", "leak_1_2_vpb = -6.564724919e-13 A", r"does not read as name = value"),
+    ("leak_1_2_vpb = -6.564724919e-13", "leak_1_2_vpb -6.564724919e-13", r"does not read as name = value"),
 ])
 def test_broken_output_fails(old, new, phrase):
     text = (CASES / "xor2.out").read_text()
