@@ -225,3 +225,10 @@ versus-kit-c: cells
 	cd $(COMPARE) && $(SIGNOFF) extract signoff/cells.toml $(CELLS) $(KIT_CELLS)
 	$(PY) benches/versus_kit.py $(CELLS) $(KIT_CELLS) $(KIT_LOADS) --out build/versus_kit_c \
 		$(foreach cell,$(CELLS) $(KIT_CELLS),--netlist $(cell)=$(COMPARE)/build/extracted/$(cell).spice)
+
+# Leakage of every input state and the worst arc of our cells beside the kit's cells and the kit's
+# compositions, at every corner of the limits, written to doc/leakage.md with its scratch in
+# build/study (benches/leakage_study.py). It builds and extracts the candidates of study/candidates.toml.
+.PHONY: leakage-study
+leakage-study: extract
+	$(PY) benches/leakage_study.py
