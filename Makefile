@@ -248,5 +248,5 @@ versus-kit-c: cells
 # compositions, at every corner of the limits, written to doc/leakage.md with its scratch in
 # build/study (benches/leakage_study.py). It builds and extracts the candidates of study/candidates.toml.
 .PHONY: leakage-study
-leakage-study: extract
-	$(PY) benches/leakage_study.py
+leakage-study: extract block-sleep
+	$(PY) benches/leakage_study.py --workers $(JOBS)

@@ -29,6 +29,8 @@ CONFIG = Path("signoff/cells.toml")
 SLEEP_STATES = Path("study/sleep_states.toml")
 CANDIDATES = Path("study/candidates.toml")
 REPORT = Path("doc/leakage.md")
+# the block's sleep leakage, written by `make block-sleep` (sameheightsynth/block_sleep.py)
+BLOCK_SUMMARY = Path("build/reports/block_sleep.md")
 OUT = Path("build/study")
 
 KIT_PREFIX = versus_kit.KIT_PREFIX
@@ -1081,7 +1083,22 @@ def report_text(study, record, seconds):
     lines += table(["Cell", "Design", "Corner", "Worst sleep (pW)", "Least (pW)", "Mean (pW)",
                     "Worst arc, C (ps)", "Worst arc, rc (ps)"], rows)
     lines += ["", run, ""]
+    lines += block_section(BLOCK_SUMMARY)
     return "\n".join(lines)
+
+
+def block_section(path):
+    """The block's sleep leakage from the summary that `make block-sleep` wrote."""
+    try:
+        text = Path(path).read_text().strip()
+    except OSError as error:
+        raise StudyError(f"the block's sleep summary {path} cannot be read ({error.strerror or error}): "
+                         "run make block-sleep") from None
+    if not text:
+        raise StudyError(f"the block's sleep summary {path} is empty: run make block-sleep")
+    return ["## The block in sleep", "",
+            f"From {path}, written by `make block-sleep` (sameheightsynth/block_sleep.py) on the routed block.", "",
+            text, ""]
 
 
 def results_json(study, record, seconds):
@@ -1105,9 +1122,15 @@ def results_json(study, record, seconds):
 
 
 def main(argv=None):
+    global WORKERS
     parser = argparse.ArgumentParser(prog="leakage_study", description=__doc__)
     parser.add_argument("--report", type=Path, default=REPORT, help=f"page to write (default {REPORT})")
+    parser.add_argument("--workers", type=int, default=WORKERS,
+                        help=f"ngspice and extraction processes at a time (default {WORKERS})")
     arguments = parser.parse_args(argv)
+    if arguments.workers < 1:
+        parser.error("--workers must be at least 1")
+    WORKERS = arguments.workers
     os.chdir(ROOT)
     started = time.monotonic()
     try:

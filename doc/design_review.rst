@@ -297,6 +297,28 @@ says that the part is not built yet. "make check" is the test command of the REA
      - The LEF lists every mcon, under its pin where the net is a port and under OBS otherwise,
        as the platform's LEF of the kit's cells does.
      - signoff's routed check (DRC of the block).
+   * - 34
+     - Sleep states of the parity cells taken as "every input at 0". In rangecmp6 at address zero
+       the two first-level sa_xnor2_1 give 1, so par0123 (sa_xor2_1) sits at A = B = 1, where it
+       leaked 2.93 pW at tt against a least state of 0.36 pW.
+     - high
+     - sameheightsynth/sleep.py derives every instance's state from the block's gate-level
+       netlist at address zero, over all 64 stored values put in place of the stored-bit ties,
+       from the Liberty functions. study/sleep_states.toml holds the plan's table, which the
+       leakage study reads.
+     - ``tests/test_sleep.py`` (the derived states equal the table, a state one bit away fails,
+       the routed block's states); `make sleep-states-check`.
+   * - 35
+     - The block's sleep-leakage check as one ngspice total against a Liberty total. The kit's
+       CDL is an LVS netlist that ngspice cannot run, the kit's Liberty gives each conb_1 3.24 pW
+       that its resistors do not draw, and our instances are a third of the total, so a
+       tolerance that passes a correct block also passes our cells off by two.
+     - high
+     - sameheightsynth/block_sleep.py gives every instance its own supply sources, prefixes the
+       node names, compares each of our instances with its Liberty state within 0.95 to 1.05, and
+       reports the kit's instances, simulated from its SPICE netlists, beside their Liberty figures.
+     - ``tests/test_block_sleep.py`` (an instance at twice its Liberty fails, the rank of address
+       zero with unequal totals in both orders); `make block-sleep`.
    * - 36
      - A longer channel could not be drawn. tech.py fixed the gate length at 0.15 um, every
        pitch and the pad positions used it, one poly line spanned both rows of a column, and
@@ -318,6 +340,14 @@ says that the part is not built yet. "make check" is the test command of the REA
        checks with tests/cases/lengths/lengths.toml, run by hand; ``tests/test_sizer.py`` (a NAND2
        at 0.25 um, the 10% switch both ways); ``tests/test_bins.py``, ``tests/test_netlist.py``;
        ``tests/test_lengths.py``; the central cells' LEF unchanged (signoff's rebuilt check).
+   * - 37
+     - The 1.1 times delay guard of the leakage study was broken before any lever was used: our
+       rc netlists against the kit's capacitance-only ones put sa_xor2_1 at 1.19 and sa_xnor2_1 at
+       1.11 times the kit's worst arc, where both sides with capacitance only give 1.04 and 1.00.
+     - medium
+     - benches/leakage_study.py compares like netlists, both sides extracted with capacitance
+       only at the kit's reference slew and load, and gives our rc figure beside it.
+     - ``tests/test_leakage_study.py``; the worst-arc tables of doc/leakage.md.
    * - 39
      - The router draws a wire as overlapping rectangles, one per grid step. Taken one by one as
        resistors they act in parallel wherever they overlap, and the li1 from the driving contact

@@ -421,3 +421,21 @@ def test_composition_is_the_sum_of_its_instances(tmp_path, kit_tt, composed):
         levels = instances[instance.name]
         total += values[instance.cell][tuple(levels[pin] for pin in alone[instance.cell].cell.inputs)]
     assert values[composition.name][state] == pytest.approx(total, rel=0.02)
+
+
+# the block's section
+
+def test_block_section_takes_the_summary(tmp_path):
+    summary = tmp_path / "block_sleep.md"
+    summary.write_text("At address 0 the block leaks 10 pW.\n")
+    lines = leakage_study.block_section(summary)
+    assert lines[0] == "## The block in sleep" and "At address 0 the block leaks 10 pW." in lines
+
+
+@pytest.mark.parametrize("text", [None, "  \n"])
+def test_block_section_without_a_summary_fails(tmp_path, text):
+    summary = tmp_path / "block_sleep.md"
+    if text is not None:
+        summary.write_text(text)
+    with pytest.raises(StudyError, match="run make block-sleep"):
+        leakage_study.block_section(summary)
