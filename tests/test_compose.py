@@ -31,19 +31,9 @@ def gates(group):
 # stages and blocks
 
 def test_xor2_is_two_stages_in_one_block(limits):
-    # the design before the leakage study, ten fingers
-    cell = read_cell(CELLS.parent / "study/candidates/sa_xor2_before_1.cdl")
-    fingers = fold(cell, limits)
+    _, fingers = fingers_of("sa_xor2_1", limits)
     assert sorted(gates(group) for group in stages(fingers)) == [["A", "B"], ["A", "B", "inor"]]
     assert [len(group) for group in blocks(fingers)] == [10]
-
-
-def test_xor2_of_thirteen_fingers_is_two_blocks(limits):
-    # the sleep design folds MNnora, MNnorb and MPaoic in two, past the 12 fingers of one block
-    _, fingers = fingers_of("sa_xor2_1", limits)
-    assert len(fingers) == 13
-    assert sorted(gates(group) for group in blocks(fingers)) == [["A", "B"], ["A", "B", "inor"]]
-    assert sorted(len(group) for group in blocks(fingers)) == [6, 7]
 
 
 def test_cmpgt_blocks_keep_driven_nets_inside(limits):

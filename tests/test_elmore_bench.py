@@ -717,16 +717,8 @@ def direct_moments(deck):
 
 
 def test_real_input_net_against_a_direct_solution(tmp_path):
-    # the case extraction is of sa_xor2_1 as it was before the leakage study, kept as a candidate
-    root = tmp_path / "before"
-    for name in ("template/sky130_hd.toml", "rules/sky130.toml"):
-        (root / name).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(ROOT / name, root / name)
-    (root / "cells").mkdir()
-    before = (ROOT / "study/candidates/sa_xor2_before_1.cdl").read_text()
-    (root / "cells/sa_xor2_1.cdl").write_text(before.replace("sa_xor2_before_1", "sa_xor2_1"))
     extraction = elmore.read_extracted(CASES / "sa_xor2_1.spice")["sa_xor2_1"]
-    subckt, fingers = elmore.cell_fingers(root, "sa_xor2_1")
+    subckt, fingers = elmore.cell_fingers(ROOT, "sa_xor2_1")
     pin = elmore.Terminal(None, None, "pin")
     gated = [("MNnora", "nfet_01v8", 0.42), ("MPnora", "pfet_01v8_hvt", 1.0), ("MNaoia", "nfet_01v8", 0.65),
              ("MPaoia", "pfet_01v8_hvt", 1.0)]

@@ -158,8 +158,7 @@ def test_placements_best_first(tech, limits):
 # Euler paths
 
 def test_least_paths_xor2(limits):
-    # the design before the leakage study, whose pfets are one finger each
-    fingers = fold(read_cell(CELLS.parent / "study/candidates/sa_xor2_before_1.cdl"), limits)
+    _, fingers = kit_cell("sa_xor2_1", limits)
     assert least_paths([f for f in fingers if f.kind == "pfet"]) == 2
     assert least_paths([f for f in fingers if f.kind == "nfet"]) == 1
 
@@ -226,9 +225,7 @@ def test_stepped_row_sets_pitch(tech, tall, even):
 
 # kit-like cells
 
-@pytest.mark.parametrize("name", [
-    pytest.param("sa_xor2_1", marks=pytest.mark.xfail(strict=True, reason="listed miss: library:sites in signoff/pending")),
-    "sa_xnor2_1"])
+@pytest.mark.parametrize("name", ["sa_xor2_1", "sa_xnor2_1"])
 def test_fits_seven_sites(tech, limits, name):
     cell, fingers = kit_cell(name, limits)
     best = place(fingers, cell.ports, tech)[0]
