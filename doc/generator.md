@@ -434,7 +434,16 @@ sa_eq2_1 and sa_cmpgt_1 have no single kit cell. Their leakage at tt in the same
 Note that the state we took as the sleep state (the address parked at zero) is not the least
 for either cell. In the compare chain against the stored 100000, a parked address puts the top
 slice at EQ_in=1 GT_in=0 A=0 B=1 (10.600 pW) and the other five at all inputs 0 (8.373 pW). The
-leakage study of the whole library is still to come (library:study:leakage).
+leakage study (`make leakage-study`, doc/leakage.md) sets every state of every cell beside the
+kit's at tt and ss, with the candidate designs for the sleep states.
+
+Most of the sleep leakage at tt is not channel current. An hvt pfet that is off with its gate at
+VPWR and a drain at ground draws 1.5 pA per um of width from the well at 0.15 um, and only a few
+fA of it flow through the channel (a single device probed at W = 1 um). The kit's models bin this
+current by length and width: 0.033 pA per um at 0.25 um and 1.0 um, but 4.3 pA per um at 0.25 um
+and 0.42 um. In sa_xor2_1 at A = B = 1 it is MPnorb, whose drain is inor, and at A = B = 0 it is
+MPaoic, whose drain is X. At ss (100 C) the channel current of the off nfets leads instead, so a
+design for one corner does little at the other (signoff/pending, library:sleep_aim_ss).
 
 In the least state of sa_xor2_1 (A=1, B=0) the leaking devices are MNaoic (0.42 um, gate inor
 at 0, full Vds), MNaoib (0.65 um, under the on A nfet, 1.5 V) and MPnora through its
