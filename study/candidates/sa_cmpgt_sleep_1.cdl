@@ -8,8 +8,8 @@
 * larger per um in narrower pfets (make lengths), so each of them is drawn at 0.25 um with 1.0 um
 * fingers, two where the stage must keep its pace. The nfets of the EQ_out NOR2, both off with
 * EQ_out at VPWR when EQ_in = 1 and B = 0, are 0.42 um at 0.18 um, the least-leaking bin. At tt this
-* takes the worst sleep state from 10.6 to 0.59 pW (doc/leakage.md), at the worst arc at 20 fF of
-* the design before, with 23 sites against 19.
+* takes the worst sleep state from 10.6 to 0.59 pW (doc/leakage.md), with the worst arc of the
+* design before at tt (660 against 667 ps) and 4% over it at ss, and 23 sites against 19.
 * Widths are the sizer's, except where a device line gives its reason.
 .SUBCKT sa_cmpgt_sleep_1 EQ_in GT_in A B VGND VNB VPB VPWR EQ_out GT_out
 *.PININFO EQ_in:I GT_in:I A:I B:I VGND:I VNB:I VPB:I VPWR:I EQ_out:O GT_out:O
@@ -33,10 +33,10 @@ MNgte gtb EQ_in ngt1 VNB nfet_01v8 w=0.42 l=0.15
 MNgta ngt1 A ngt2 VNB nfet_01v8 w=0.42 l=0.15
 MNgtx ngt2 x VGND VNB nfet_01v8 w=0.42 l=0.15
 MNgtg gtb GT_in VGND VNB nfet_01v8 w=0.42 l=0.15
-MPgte VPWR EQ_in pgt VPB pfet_01v8_hvt w=0.68 l=0.15 $ delay: kept at 0.68 um, its width before MPgto went to 0.25 um; the sizer's 0.83 um counts MPgto's larger gate and would add input capacitance on EQ_in, A and GT_in, while GT_out rising is not the worst arc at 20 fF
-MPgta VPWR A pgt VPB pfet_01v8_hvt w=0.68 l=0.15 $ delay: kept at 0.68 um, its width before MPgto went to 0.25 um; the sizer's 0.83 um counts MPgto's larger gate and would add input capacitance on EQ_in, A and GT_in, while GT_out rising is not the worst arc at 20 fF
-MPgtx VPWR x pgt VPB pfet_01v8_hvt w=0.68 l=0.15 $ delay: kept at 0.68 um, its width before MPgto went to 0.25 um; the sizer's 0.83 um counts MPgto's larger gate and would add input capacitance on EQ_in, A and GT_in, while GT_out rising is not the worst arc at 20 fF
-MPgtg pgt GT_in gtb VPB pfet_01v8_hvt w=0.68 l=0.15 $ delay: kept at 0.68 um, its width before MPgto went to 0.25 um; the sizer's 0.83 um counts MPgto's larger gate and would add input capacitance on EQ_in, A and GT_in, while GT_out rising is not the worst arc at 20 fF
+MPgte VPWR EQ_in pgt VPB pfet_01v8_hvt w=0.68 l=0.15 $ delay: kept at 0.68 um, its width before MPgto went to 0.25 um; the sizer's 0.83 um counts MPgto's larger gate and would add input capacitance on EQ_in, A and GT_in, and GT_out rising is the worst arc only at ss, so this is the next width to try
+MPgta VPWR A pgt VPB pfet_01v8_hvt w=0.68 l=0.15 $ delay: kept at 0.68 um, its width before MPgto went to 0.25 um; the sizer's 0.83 um counts MPgto's larger gate and would add input capacitance on EQ_in, A and GT_in, and GT_out rising is the worst arc only at ss, so this is the next width to try
+MPgtx VPWR x pgt VPB pfet_01v8_hvt w=0.68 l=0.15 $ delay: kept at 0.68 um, its width before MPgto went to 0.25 um; the sizer's 0.83 um counts MPgto's larger gate and would add input capacitance on EQ_in, A and GT_in, and GT_out rising is the worst arc only at ss, so this is the next width to try
+MPgtg pgt GT_in gtb VPB pfet_01v8_hvt w=0.68 l=0.15 $ delay: kept at 0.68 um, its width before MPgto went to 0.25 um; the sizer's 0.83 um counts MPgto's larger gate and would add input capacitance on EQ_in, A and GT_in, and GT_out rising is the worst arc only at ss, so this is the next width to try
 MNgto GT_out gtb VGND VNB nfet_01v8 w=0.65 l=0.15
 MPgto GT_out gtb VPWR VPB pfet_01v8_hvt w=2.0 l=0.25 $ leakage: off with GT_out at ground in every sleep state; 0.25 um, and two 1.0 um fingers to keep GT_out rising
 .ENDS sa_cmpgt_sleep_1

@@ -7,7 +7,7 @@
 * finger, and more per um when narrower (make lengths), so every such pfet is drawn at 0.25 um
 * with 1.0 um fingers, two for the NOR2 pfets to keep X rising. The nfets that are off with a drain
 * at VPWR in a sleep state are 0.42 um at 0.18 um, the least-leaking bin. At tt this takes the worst
-* sleep state from 8.23 to 0.51 pW (doc/leakage.md) at the same worst arc at 20 fF, with 22 sites
+* sleep state from 8.23 to 0.51 pW (doc/leakage.md) at the same worst arc at tt, with 22 sites
 * against 17. This topology needs 24 devices, where two XNOR2 structures into an AND2 would need 26.
 * Widths are the sizer's, except where a device line gives its reason.
 .SUBCKT sa_eq2_sleep_1 A1 A0 B1 B0 VGND VNB VPB VPWR X

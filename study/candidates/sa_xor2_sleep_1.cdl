@@ -5,8 +5,9 @@
 * 0.15 um to 0.033 pA at 0.25 um for a 1.0 um pfet (make lengths), and it is several times larger
 * per um in narrower pfets, so both are drawn at 0.25 um with 1.0 um fingers, and MPaoic gets two
 * fingers to keep X rising. The NOR2 nfets, off in 00, are two 0.42 um fingers at 0.18 um. At tt
-* this takes the worst sleep state from 2.93 to 0.13 pW (doc/leakage.md), at 1.08 times the kit's
-* xor2_1 worst arc with both extracted with capacitance only, and 12 sites against 7.
+* this takes the worst sleep state from 2.93 to 0.13 pW (doc/leakage.md), at 1.07 times the kit's
+* xor2_1 worst arc at tt and 1.11 at ss with both extracted with capacitance only, and 12 sites
+* against 7. At ss its worst sleep state stays at 11.3 pW.
 * Widths are the sizer's, except where a device line gives its reason.
 .SUBCKT sa_xor2_sleep_1 A B VGND VNB VPB VPWR X
 *.PININFO A:I B:I VGND:I VNB:I VPB:I VPWR:I X:O
