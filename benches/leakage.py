@@ -318,12 +318,7 @@ def netlist_subcircuits(path):
         text = Path(path).read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise BenchError(f"netlist {path} cannot be read ({error})") from None
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    lines = batch.joined_lines(text)
     found = {}
     for line in lines:
         words = line.split()

@@ -676,13 +676,10 @@ def arc_results(subject, printed, conditions, load, only=None):
         raise StudyError(str(error)) from None
     if only is not None:
         arcs = [arc for arc in arcs if (arc[0], versus_kit.state_key(arc[1])) in only]
-    expected = versus_kit.expected_names(cell, arcs, indices=(1,), capacitance=False)
-    missing = sorted(expected - values.keys())
-    if missing:
-        raise StudyError(f"{cell.name}: measure {missing[0]} is missing ({len(missing)} in all)")
-    extra = sorted(values.keys() - expected)
-    if extra:
-        raise StudyError(f"{cell.name}: {extra[0]} was measured on an arc that the DC states do not sensitise")
+    try:
+        versus_kit.check_names(cell, versus_kit.expected_names(cell, arcs, indices=(1,), capacitance=False), values)
+    except versus_kit.BenchError as error:
+        raise StudyError(str(error)) from None
     figures = []
     for pin, side, output in arcs:
         applied = values[f"{versus_kit.arc_prefix(pin, side, 1)}_load_{output.lower()}"]

@@ -486,17 +486,21 @@ def arc_figures(cell, values, function, leakage, pin, side, output, index, condi
     return figures
 
 
-def evaluate(cell, values, reference_load=None, reference_of=None):
-    """Every figure of one cell from the parsed values. reference_load (F) is the one the deck was given, if any."""
-    function, leakage = dc_figures(cell, values)
-    arcs = arcs_of(cell, function)
-    expected = expected_names(cell, arcs)
+def check_names(cell, expected, values):
+    """Every expected measure printed, and none on an arc that the DC states do not sensitise."""
     missing = sorted(expected - values.keys())
     if missing:
         raise BenchError(f"{cell.name}: measure {missing[0]} is missing ({len(missing)} in all)")
     extra = sorted(values.keys() - expected)
     if extra:
         raise BenchError(f"{cell.name}: {extra[0]} was measured on an arc that the DC states do not sensitise")
+
+
+def evaluate(cell, values, reference_load=None, reference_of=None):
+    """Every figure of one cell from the parsed values. reference_load (F) is the one the deck was given, if any."""
+    function, leakage = dc_figures(cell, values)
+    arcs = arcs_of(cell, function)
+    check_names(cell, expected_names(cell, arcs), values)
 
     by_pin = capacitances(cell, values, arcs)
     input_capacitance = {pin: max(by_side.values()) for pin, by_side in by_pin.items()}

@@ -15,6 +15,17 @@ TROUBLE = re.compile(r"(?i)\berror\b|\bfatal\b|\bwarning\b|abort|timestep too sm
                      r"transient op")
 
 
+def joined_lines(text) -> list:
+    """The lines of a SPICE text, each '+' continuation joined to the line it continues."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
 def run(text, folder, deck, error) -> str:
     """Write the deck into folder, run ngspice on it with one thread and return what it printed,
     its standard output and then its standard error. Raises error when ngspice is missing or exits

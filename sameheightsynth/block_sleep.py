@@ -99,12 +99,7 @@ def read_subcircuits(path, wanted=None):
         text = path.read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise SleepError(f"SPICE netlist {path} cannot be read ({error})") from None
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    lines = batch.joined_lines(text)
     found, current = {}, None
     for line in lines:
         words = line.split()
