@@ -22,6 +22,14 @@ export DONT_USE_CELLS += \
     sky130_fd_sc_hd__xnor2_1 sky130_fd_sc_hd__xnor2_2 sky130_fd_sc_hd__xnor2_4 \
     sky130_fd_sc_hd__xnor3_1 sky130_fd_sc_hd__xnor3_2 sky130_fd_sc_hd__xnor3_4
 
+# The flow's platform GDS holds older copies of three kit cells that Magic's DRC fails on
+# licon.8a (poly overlap of a poly contact under 0.08 um), where the kit's GDS under PDK_ROOT
+# passes: clkdlybuf4s15_1, clkdlybuf4s18_1 and buf_16, each read alone with the sky130A rc file
+# (doc/block.md). The resizer placed a clkdlybuf4s15_1 in the block once the central cells were
+# designed for sleep, so none of the three may be used.
+export DONT_USE_CELLS += \
+    sky130_fd_sc_hd__clkdlybuf4s15_1 sky130_fd_sc_hd__clkdlybuf4s18_1 sky130_fd_sc_hd__buf_16
+
 # The platform's power grid puts met4 and met5 straps 27.1 um apart from 13.6 um in, and it
 # stops when the core holds fewer than two, which a core sized at 30% utilisation (26 um wide)
 # does. So the core is 44.62 um (97 sites) by 43.52 um (16 rows), and the cells fill about an
