@@ -20,7 +20,7 @@ CONFIG = Path("signoff/cells.toml")
 
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 SETTINGS = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
-SPICE_INIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa")
+SPICE_INIT = ("set num_threads=1", "set norefvalue", "set numdgt=10")
 
 # an applied input must sit on its rail to this (V), and the Liberty's corner must match signoff's to this
 INPUT_TOLERANCE = 1e-6

@@ -15,7 +15,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from sameheightsynth import function, strength
+from sameheightsynth import batch, function, strength
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT_PREFIX = "sky130_fd_sc_hd__"
@@ -329,10 +329,9 @@ def run_ngspice(cell_name, deck_text, folder, options, conditions=TT):
         raise BenchError(f"{cell_name}: model library {model_library()} is missing")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header_text(options, conditions))
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n")
     deck = folder / "bench.sp"
     deck.write_text(deck_text)
-    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
+    environment = batch.spice_environment(folder, ("set num_threads=1", "set numdgt=10"))
     with (folder / "bench.log").open("w") as log, (folder / "bench.err").open("w") as errors:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
                               stdout=log, stderr=errors, stdin=subprocess.DEVNULL)

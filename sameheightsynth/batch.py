@@ -9,6 +9,11 @@ import shutil
 import subprocess
 from pathlib import Path
 
+# The kit's own start-up lines (libs.tech/combined/spinit). Without HSPICE compatibility ngspice
+# evaluates some of the kit's model bins differently: an nfet_01v8 of 0.42 um at 0.18 um carries
+# 7% less current at ss than signoff's runs, which use these lines.
+KIT_INIT = ("set ngbehavior=hsa", "set ng_nomodcheck")
+
 # lines of a bench's ngspice output that void its run
 TROUBLE = re.compile(r"(?i)\berror\b|\bfatal\b|\bwarning\b|abort|timestep too small|singular|no such|unable to|"
                      r"cannot|can't|undefined|unknown|not found|could not|iteration limit|no convergence|"
@@ -36,7 +41,7 @@ def run(text, folder, deck, error) -> str:
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / deck).write_text(text)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    environment = spice_environment(folder, ("set num_threads=1",))
 
     # The two streams are read apart: ngspice buffers its standard output into a pipe, and a model
     # warning on standard error would otherwise land in the middle of an echoed value.
@@ -47,6 +52,13 @@ def run(text, folder, deck, error) -> str:
     if done.returncode != 0:
         raise error(f"ngspice exited with {done.returncode}, see {folder / 'ngspice.log'}")
     return printed
+
+
+def spice_environment(folder, lines) -> dict:
+    """The environment of an ngspice run in folder, which starts with the given lines and the kit's."""
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text("\n".join((*lines, *KIT_INIT)) + "\n")
+    return dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
 
 
 def marked_values(text, mark, names, trouble, error) -> dict:
@@ -94,12 +106,11 @@ def run_bench(deck, folder, name, spice_init, error) -> str:
     which check_log must pass."""
     folder = Path(folder)
     (folder / f"{name}.sp").write_text(deck)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-
     # signoff points SPICE_USERINIT_DIR at its own start-up file, and a run by hand gets the same lines
-    if "SPICE_USERINIT_DIR" not in environment:
-        (folder / ".spiceinit").write_text("\n".join(spice_init) + "\n")
-        environment["SPICE_USERINIT_DIR"] = str(folder)
+    if "SPICE_USERINIT_DIR" in os.environ:
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
+    else:
+        environment = spice_environment(folder, spice_init)
 
     log, errors = folder / f"{name}.log", folder / f"{name}.err"
     try:

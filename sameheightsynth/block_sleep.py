@@ -21,7 +21,7 @@ from .sleep import KIT, OURS, SleepError
 from .strength import StrengthError, model_library, spice_options
 
 CONFIG = Path("signoff/cells.toml")
-SPICE_INIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa")
+SPICE_INIT = ("set num_threads=1", "set norefvalue", "set numdgt=10")
 
 # our instances must read their Liberty state to within the band of the Liberty leakage limits
 LOW, HIGH = 0.95, 1.05

@@ -17,6 +17,7 @@ from pathlib import Path
 
 import numpy
 
+from . import batch
 from . import function as functions
 from .layout import replace_atomically
 from .netlist import POWER_PORTS
@@ -274,7 +275,7 @@ class Spice:
             raise CharacteriseError("ngspice and stdbuf must be on the PATH")
         self.folder = Path(folder)
         self.log = open(self.folder / "ngspice.log", "w", encoding="utf-8")
-        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        environment = batch.spice_environment(self.folder, ("set num_threads=1",))
         # ngspice buffers its output to a pipe until the next prompt, so an echoed mark would
         # wait for a command that never comes; line buffering delivers it
         self.process = subprocess.Popen([stdbuf, "-oL", "-eL", ngspice, "-p"], cwd=self.folder, env=environment, text=True,

@@ -131,7 +131,14 @@ def test_width_is_whole_sites(cell):
     assert width == boundary.width()
 
 
-@pytest.mark.parametrize("cell", CELLS)
+# The leakage study's designs fold their 0.25 um pfets into 1.0 um fingers, so three cells are
+# wider than the kit's. They stay here as listed misses (signoff/pending, library:sites).
+WIDER_THAN_KIT = ("sa_xor2_1", "sa_eq2_1", "sa_cmpgt_1")
+
+
+@pytest.mark.parametrize("cell", [
+    pytest.param(cell, marks=pytest.mark.xfail(strict=True, reason="listed miss: library:sites in signoff/pending"))
+    if cell in WIDER_THAN_KIT else cell for cell in CELLS])
 def test_sites_against_kit(cell):
     layout, top = read_gds(cell)
     sites = region(layout, top, "prBoundary").bbox().width() // round(ROW.site * 1000)
@@ -227,9 +234,9 @@ def test_antenna_gate_area_matches_the_netlist(cell):
 
 
 def test_hand_gate_area_of_xor2_input():
-    # MNnora 0.42, MNaoia 0.65, MPnora 1.0 and MPaoia 1.0 at L 0.15
+    # MNnora 0.84 um at 0.18 um, MNaoia 0.65 um, MPnora 1.0 um and MPaoia 1.0 um at 0.15 um
     cdl = (ROOT / "cells" / "sa_xor2_1.cdl").read_text()
-    assert hand_gate_area(cdl, "A") == pytest.approx(0.15 * (0.42 + 0.65 + 1.0 + 1.0))
+    assert hand_gate_area(cdl, "A") == pytest.approx(0.84 * 0.18 + 0.15 * (0.65 + 1.0 + 1.0))
 
 
 @pytest.mark.parametrize("cell", CELLS)

@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy
 import pytest
 
+from sameheightsynth import batch
 from sameheightsynth.verilog import VerilogError, read_liberty
 from spice_checks import ERROR, built, subckt_ports
 
@@ -60,9 +61,8 @@ def spice(folder, name, deck):
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         pytest.fail("ngspice is not on the PATH")
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
     (folder / name).write_text(deck)
-    result = subprocess.run([ngspice, "-b", name], cwd=folder, env=dict(os.environ, OMP_NUM_THREADS="1"),
+    result = subprocess.run([ngspice, "-b", name], cwd=folder, env=batch.spice_environment(folder, ("set num_threads=1",)),
                             capture_output=True, text=True)
     output = result.stdout + result.stderr
     errors = [line.strip() for line in output.splitlines() if ERROR.search(line)]

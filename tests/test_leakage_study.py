@@ -77,7 +77,7 @@ def test_cell_without_sleep_states_fails(tmp_path):
 
 # candidates
 
-def candidate_file(folder, cdl="study/candidates/sa_xor2_sleep_1.cdl", cell="sa_xor2_1", name="sa_xor2_sleep_1"):
+def candidate_file(folder, cdl="study/candidates/sa_xor2_before_1.cdl", cell="sa_xor2_1", name="sa_xor2_before_1"):
     path = folder / "candidates.toml"
     path.write_text(f'[[candidate]]\ncell = "{cell}"\nname = "{name}"\ncdl = "{cdl}"\nabout = "a test"\n')
     return path
@@ -87,14 +87,14 @@ def test_candidates_of_the_study():
     found = leakage_study.read_candidates(ROOT / leakage_study.CANDIDATES, library_functions())
     pairs = [(candidate.cell, candidate.name) for candidate in found]
     for cell in ("sa_xor2_1", "sa_eq2_1", "sa_cmpgt_1"):
-        assert (cell, cell.replace("_1", "_sleep_1")) in pairs
+        assert (cell, cell.replace("_1", "_before_1")) in pairs
     assert all(name.startswith(cell.removesuffix("_1")) for cell, name in pairs)
 
 
 @pytest.mark.parametrize("options, message", [
     ({"name": "sa_xor2_wrong_1", "cdl": "tests/cases/leakage_study/sa_xor2_wrong_1.cdl"},
      r"sa_xor2_wrong_1 does not have the function of sa_xor2_1"),
-    ({"cell": "sa_xnor2_1"}, r"sa_xor2_sleep_1 has the pins A B / X, not those of sa_xnor2_1"),
+    ({"cell": "sa_xnor2_1"}, r"sa_xor2_before_1 has the pins A B / X, not those of sa_xnor2_1"),
     ({"cell": "sa_eq2_1"}, r"has the pins A B / X, not those of sa_eq2_1"),
     ({"cell": "sa_nosuch_1"}, r"sa_nosuch_1 is not a cell of the study"),
     ({"name": "sa_xor2_1", "cdl": "cells/sa_xor2_1.cdl"}, r"the name sa_xor2_1 is taken"),
