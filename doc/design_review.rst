@@ -415,3 +415,22 @@ says that the part is not built yet. "make check" is the test command of the REA
        hand on the case cell and on a bridge, twice the router's resistance, the band's edges,
        the farthest sink in both orders, a sink with no extracted resistance); the tool rows of
        the elmore rows.
+   * - 44
+     - The characteriser and the sweeps started ngspice without the kit's start-up lines, while
+       signoff's runs and our benches used HSPICE compatibility. At ss the two modes give some
+       of the kit's model bins different currents (an nfet_01v8 of 0.42 um at 0.18 um carries
+       84.5 uA in one and 90.6 uA in the other at 1.6 V and 100 C), so the ss tables of the sleep designs were
+       5 to 9% off signoff's arcs check and two ss leakage rows read 0.947 and 0.942.
+     - high
+     - Every ngspice run of the project starts with the kit's lines
+       (``sameheightsynth.batch.KIT_INIT``, from libs.tech/combined/spinit).
+     - ``tests/test_batch.py`` (the lines equal the kit's file, and a run reports the
+       compatibility mode); signoff's arcs check (265 of 265) and the leakage rows at ss.
+   * - 45
+     - The flow's platform GDS holds older copies of clkdlybuf4s15_1, clkdlybuf4s18_1 and buf_16
+       that Magic's DRC fails on licon.8a, where the kit's GDS under PDK_ROOT passes. The
+       resizer put a clkdlybuf4s15_1 into the block once the central cells took their sleep
+       designs, and the routed check failed on it.
+     - medium
+     - block/config.mk lists the three cells as dont-use (doc/block.md).
+     - signoff's routed check on the block.

@@ -85,6 +85,13 @@ models and on build/block/6_final.v with ours and the kit's functional models. `
 block-sim-rtl` fails, as it must, on tests/faults/block_stage_wiring.patch, which wires slice 2
 to address bit 3 (the [[fault]] block_stage_wiring).
 
+The flow's platform GDS holds older copies of three kit cells, clkdlybuf4s15_1,
+clkdlybuf4s18_1 and buf_16, in which a poly contact overlaps its poly by less than the 0.08 um
+of licon.8a. Read alone in Magic (sky130A rc file, drc(full)) each of them fails that rule,
+while the same cells from the kit's GDS under PDK_ROOT pass. Once the central cells took their
+sleep designs the resizer put a clkdlybuf4s15_1 into the block, and the routed check failed on
+it, so block/config.mk lists all three as dont-use.
+
 ## Pin access and antennas
 
 The first run stopped in pin access with `[ERROR DRT-0073] No access point for par0123/B
