@@ -716,9 +716,10 @@ def direct_moments(deck):
     return dict(zip(nodes, numpy.linalg.solve(conductance, grounded)))
 
 
-def test_real_input_net_against_a_direct_solution(tmp_path):
+def test_real_input_net_against_a_direct_solution(project, tmp_path):
+    # the extraction is of the cell as it was drawn then, so the schematic is that cell's own copy
     extraction = elmore.read_extracted(CASES / "sa_xor2_1.spice")["sa_xor2_1"]
-    subckt, fingers = elmore.cell_fingers(ROOT, "sa_xor2_1")
+    subckt, fingers = elmore.cell_fingers(project, "sa_xor2_1")
     pin = elmore.Terminal(None, None, "pin")
     gated = [("MNnora", "nfet_01v8", 0.42), ("MPnora", "pfet_01v8_hvt", 1.0), ("MNaoia", "nfet_01v8", 0.65),
              ("MPaoia", "pfet_01v8_hvt", 1.0)]
