@@ -507,7 +507,7 @@ def net_delay(cell, net, role, parasitics, gate_capacitance, caps) -> NetDelay:
     diff_cuts = [centre(rect) for rect in diff_cuts]
 
     # diffusion terminals at the gate edge, each fed from the contact of its island nearest to it
-    terminals = {}
+    terminals, far = {}, {}
     islands = region([shape.rect for shape in cell.drawing.shapes if shape.layer == "diff" and shape.net == net])
     for finger, rect in cell.drawing.fingers:
         if net not in (finger.drain, finger.source):
@@ -522,6 +522,7 @@ def net_delay(cell, net, role, parasitics, gate_capacitance, caps) -> NetDelay:
         edge = rect.x0 if nearest[0] < x else rect.x1
         name = f"{finger.name}:{terminal_side(finger, net)}"
         terminals[name] = ("term", name)
+        far[name] = finger.source if terminal_side(finger, net) == "d" else finger.drain
         # across the finger from the contact to the gate edge, where Magic puts the terminal
         kind = "ndiff" if finger.kind == "nfet" else "pdiff"
         network.resistor(("diff", *nearest), terminals[name],
@@ -536,16 +537,23 @@ def net_delay(cell, net, role, parasitics, gate_capacitance, caps) -> NetDelay:
     else:
         if not diff_cuts:
             raise ElmoreError(f"{cell.name}: {net} is driven through no diffusion contact")
+        # We time a stack node that feeds no gate from a finger that joins it to a rail, because
+        # that finger charges it, and not from the leftmost contact, which may be either of two twins
+        choices, railed = diff_cuts, set()
+        if role == "internal" and not poly_cuts:
+            railed = {name for name, other in far.items() if other in POWER_PORTS}
+            choices = [point for point in diff_cuts
+                       if any(network.joined(("diff", *point), terminals[name]) for name in railed)] or diff_cuts
         if role == "output":
             aim = [centre(pin)]
         else:
-            aim = [centre(rect) for rect in poly_cuts] or [min(diff_cuts)]
-        nearest = min(diff_cuts, key=lambda point: (sum(abs(point[0] - ax) + abs(point[1] - ay)
-                                                         for ax, ay in aim), point))
+            aim = [centre(rect) for rect in poly_cuts] or [min(choices)]
+        nearest = min(choices, key=lambda point: (sum(abs(point[0] - ax) + abs(point[1] - ay)
+                                                       for ax, ay in aim), point))
         here = sorted(name for name, key in terminals.items() if network.joined(("diff", *nearest), key))
         if not here:
             raise ElmoreError(f"{cell.name}: the contact of {net} at {nearest} feeds no finger")
-        source_name = here[0]
+        source_name = min(here, key=lambda name: (name not in railed, name))
         source_key = terminals[source_name]
 
     # sinks

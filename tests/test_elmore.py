@@ -107,6 +107,41 @@ def test_two_segment_net_catches_twice_the_resistance_or_capacitance(parasitics)
     assert doubled_c / sink.elmore == pytest.approx(2.0, rel=1e-6)
 
 
+
+# A pfet stack node n, drawn left to right as in sa_xor2_1: an island with a contact, the twin
+# fingers MPc.1 and MPc.0 (0.25 um, X beyond them), a second island with a contact, and MPr.0
+# (0.15 um) from n to VPWR. One straight li1 wire joins the two contacts.
+def stack_node_cell(mirrored=False):
+    def place(x0, y0, x1, y1):
+        return Rect(1490 - x1, y0, 1490 - x0, y1) if mirrored else Rect(x0, y0, x1, y1)
+
+    fingers = [(Finger("MPc", 1, "pfet", "C", "n", "X", "VPB", 1000, 250), place(280, 1485, 530, 2485)),
+               (Finger("MPc", 0, "pfet", "C", "n", "X", "VPB", 1000, 250), place(810, 1485, 1060, 2485)),
+               (Finger("MPr", 0, "pfet", "R", "VPWR", "n", "VPB", 1000, 150), place(1340, 1485, 1490, 2485))]
+    devices = [Device("MPc", "pfet_01v8_hvt", "pfet", "n", "C", "X", "VPB", 2.0, 0.25),
+               Device("MPr", "pfet_01v8_hvt", "pfet", "VPWR", "R", "n", "VPB", 1.0, 0.15)]
+    subckt = Subckt("stack_node", ["C", "R", "VGND", "VNB", "VPB", "VPWR", "X"], {"C": "I", "R": "I", "X": "O"},
+                    devices)
+    drawing = Drawing("stack_node", 1600)
+    drawing.shapes = [Shape("diff", place(0, 1485, 280, 2485), "n"), Shape("diff", place(1060, 1485, 1340, 2485), "n"),
+                      Shape("licon1", place(55, 2210, 225, 2380), "n"), Shape("licon1", place(1115, 2210, 1285, 2380), "n"),
+                      Shape("li1", place(55, 2210, 1285, 2380), "n")]
+    drawing.fingers = fingers
+    return FakeCell("stack_node", subckt, drawing, [])
+
+
+@pytest.mark.parametrize("mirrored", [False, True])
+def test_stack_node_is_timed_from_its_rail_finger(parasitics, mirrored):
+    delay = elmore.net_delay(stack_node_cell(mirrored), "n", "internal", parasitics, GATE, {})
+    ohms = {sink.name: sink.resistance for sink in delay.sinks}
+    assert delay.source == "MPr.0:s"
+    # MPc.0 shares the island of MPr.0, 140 nm of 1 um wide pdiff each side of its contact
+    shared = 2 * 197.0 * 140 / 1000
+    assert shared == pytest.approx(55.16, abs=0.01)
+    assert ohms["MPc.0:d"] == pytest.approx(shared, rel=1e-9, abs=0)
+    # its twin is across both contacts and 1060 nm of li1, contact middle to contact middle
+    assert ohms["MPc.1:d"] == pytest.approx(shared + 2 * 585.0 + 12.8 * 1060 / 170, rel=1e-9, abs=0)
+
 def test_swapped_source_and_sink_differs():
     network = elmore.Network()
     network.resistor("pin", "end", 1000.0)

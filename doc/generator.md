@@ -161,11 +161,13 @@ Once a cell is routed, sameheightsynth/elmore.py turns every net that the router
 RC network and writes build/reports/CELL.elmore.csv: for each sink the net's wiring
 capacitance, its total load and the Elmore delay from the source. The source is the pin of an
 input, the driving diffusion terminal nearest the pin of an output, and for an internal net the
-driving terminal nearest its poly contacts (the leftmost contact where the net feeds no gate). Every gate, every other diffusion terminal and the
-pin of an output are sinks. A stack node that no contact reaches (pnor and naoi of sa_xor2_1)
-is listed by name with no figure. A net that the model cannot read, such as a finger that
-reaches its net through no contact, is written with its reason in the problem column, and the
-cell's views are still written so that LVS judges the layout.
+driving terminal nearest its poly contacts. A stack node that feeds no gate (paoi of sa_xor2_1)
+is timed from a finger that joins it to a rail, at the leftmost contact that feeds one, because
+that finger charges it. Where no finger reaches a rail the leftmost contact is taken. Every gate,
+every other diffusion terminal and the pin of an output are sinks. A stack node that no contact
+reaches (naoi of sa_xor2_1) is listed by name with no figure. A net that the model cannot read,
+such as a finger that reaches its net through no contact, is written with its reason in the
+problem column, and the cell's views are still written so that LVS judges the layout.
 
 The resistors of li1 and met1 come from a mesh. The net's merged metal of the layer is cut on
 the rectilinear grid through every corner of it and of every cut and the pin, so that each cell is
