@@ -871,19 +871,25 @@ def cap_ratio(router, extracted, where):
     return router / extracted
 
 
-def pair(wired, moments, ohms):
-    """SinkResults of a net. Interchangeable fingers are paired in ascending order of delay on both sides,
-    the router's sinks by its Elmore figure and the extracted terminals by their ngspice moment."""
+def pair(wired, moments, ohms, by="delay"):
+    """SinkResults of a net. Interchangeable fingers are paired in ascending order on both sides, of
+    delay (the router's Elmore figure against the ngspice moment) or of resistance from the source."""
     net = wired.router.name
     moments = {wired.deck.source: 0.0, **moments}
     ohms = {wired.deck.source: 0.0, **ohms}
+    if by == "delay":
+        sink_order, node_order = (lambda sink: sink.elmore), moments
+    elif by == "resistance":
+        sink_order, node_order = (lambda sink: sink.resistance), ohms
+    else:
+        raise BenchError(f"fingers cannot be paired by {by}")
     results = []
     if wired.pin_sink is not None:
         results.append(SinkResult(net, "pin", net, wired.pin_sink.elmore, moments[net],
                                   wired.pin_sink.resistance, ohms[net]))
     for group in wired.groups:
-        sinks = sorted(group.sinks, key=lambda sink: (sink.elmore, str(sink.terminal)))
-        candidates = sorted(group.candidates, key=lambda candidate: (moments[candidate.node], str(candidate)))
+        sinks = sorted(group.sinks, key=lambda sink: (sink_order(sink), str(sink.terminal)))
+        candidates = sorted(group.candidates, key=lambda candidate: (node_order[candidate.node], str(candidate)))
         results += [SinkResult(net, str(sink.terminal), str(candidate), sink.elmore, moments[candidate.node],
                                sink.resistance, ohms[candidate.node])
                     for sink, candidate in zip(sinks, candidates)]
@@ -934,10 +940,11 @@ def resistance_figure(cell, results, band):
 
 def judge(cell, wired, diffusion, wired_moments, diffusion_moments, bands, wired_ohms):
     """The printed lines of one cell and its sink results."""
-    lines, results, caps = [], [], {}
+    lines, results, by_resistance, caps = [], [], [], {}
     for net, moments, ohms in zip(wired, wired_moments, wired_ohms):
         found = pair(net, moments, ohms)
         results += found
+        by_resistance += pair(net, moments, ohms, by="resistance")
         deck = net.deck
         caps[net.router.name] = cap_ratio(net.router.wire_c, deck.wiring_c, f"{cell} net {net.router.name}")
         source = "pin" if net.source is None else f"{net.router.source} ({net.source})"
@@ -956,7 +963,8 @@ def judge(cell, wired, diffusion, wired_moments, diffusion_moments, bands, wired
 
     chosen = figures(cell, results, caps, largest, bands)
     worst = chosen.worst
-    farthest_r, r_ratio = resistance_figure(cell, results, bands["ratio"])
+    # twin fingers that the extraction cannot tell apart pair by the figure compared
+    farthest_r, r_ratio = resistance_figure(cell, by_resistance, bands["ratio"])
     lines += [f"{cell} farthest from 1: net {worst.net} sink {worst.sink} ({worst.extracted}), "
               f"router {worst.router * 1e12:.4f} ps, ngspice {worst.moment * 1e12:.4f} ps, ratio {chosen.ratio:.4f}",
               f"{cell} resistance farthest from 1: net {farthest_r.net} sink {farthest_r.sink} ({farthest_r.extracted}), "

@@ -250,11 +250,11 @@ def test_source_among_interchangeable_fingers_is_the_one_nearest_the_pin(project
 
 # interchangeable fingers are paired in ascending order of delay
 
-def finger_group(router_figures):
+def finger_group(router_figures, router_ohms=(100.0, 100.0)):
     devices = [elmore.Transistor(name, "VPWR", gate, "Y", "VPB", "sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15, 0)
                for name, gate in (("X3", "B__t1"), ("X4", "B__t2"))]
-    sinks = [elmore.Sink(elmore.Terminal("MPb", index, "g"), "pfet_01v8_hvt", 1.0, figure, index, 100.0)
-             for index, figure in enumerate(router_figures)]
+    sinks = [elmore.Sink(elmore.Terminal("MPb", index, "g"), "pfet_01v8_hvt", 1.0, figure, index, ohm)
+             for index, (figure, ohm) in enumerate(zip(router_figures, router_ohms))]
     group = elmore.Group("gate", sinks, [elmore.Candidate(device, "g", device.gate) for device in devices])
     router = elmore.RouterNet("B", "input", 1, elmore.Terminal(None, None, "pin"), 2e-16, 3.43e-15, sinks)
     deck = elmore.NetDeck("B", [], [], [], [], "B", ["B__t1", "B__t2"], 1.0, 1.0, 1.0)
@@ -276,6 +276,25 @@ def test_interchangeable_fingers_pair_by_delay_in_the_extraction():
     results = elmore.pair(finger_group((0.27e-12, 0.53e-12)), {"B__t1": 0.53e-12, "B__t2": 0.27e-12},
                           {"B__t1": 150.0, "B__t2": 350.0})
     assert {item.sink: item.extracted for item in results} == {"MPb.0:g": "X4 gate", "MPb.1:g": "X3 gate"}
+
+
+@pytest.mark.parametrize("router_ohms, pairs", [
+    ((150.0, 350.0), {"MPb.0:g": "X3 gate", "MPb.1:g": "X4 gate"}),
+    ((350.0, 150.0), {"MPb.1:g": "X3 gate", "MPb.0:g": "X4 gate"}),
+])
+@pytest.mark.parametrize("ohms", [{"B__t1": 150.0, "B__t2": 350.0}, {"B__t2": 350.0, "B__t1": 150.0}])
+def test_interchangeable_fingers_pair_by_resistance(router_ohms, pairs, ohms):
+    # the delays may rank the twins the other way round
+    group = finger_group((0.53e-12, 0.27e-12), router_ohms)
+    results = elmore.pair(group, {"B__t1": 0.27e-12, "B__t2": 0.53e-12}, ohms, by="resistance")
+    assert {item.sink: item.extracted for item in results} == pairs
+    assert all(item.router_ohm == item.extracted_ohm for item in results)
+
+
+def test_fingers_pair_by_a_known_figure_only():
+    with pytest.raises(elmore.BenchError, match="cannot be paired by slew"):
+        elmore.pair(finger_group((0.27e-12, 0.53e-12)), {"B__t1": 0.27e-12, "B__t2": 0.53e-12},
+                    {"B__t1": 150.0, "B__t2": 350.0}, by="slew")
 
 
 # figures, just inside and just past each limit
