@@ -29,8 +29,8 @@ module sa_xor2_1 (
     assign X = A ^ B;
 
     specify
-        (A => X) = (0.2034743224, 0.3738864765);
-        (B => X) = (0.197587415, 0.35866445);
+        (A => X) = (0.2034743224, 0.3738864499);
+        (B => X) = (0.1975873633, 0.35866445);
     endspecify
 endmodule
 `endcelldefine

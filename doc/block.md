@@ -107,10 +107,11 @@ that has no access point is left unconnected and the run repeated, so that every
 named. One run a phase is needed because pin access finds access points for one instance of
 each master and orientation and hands them to the rest, whatever their track phase. CI takes
 the first phase (`PIN_ACCESS_PHASES=1`, 4 placements a cell, about a minute). With all 17
-phases (68 placements a cell), on the LEF files committed with this text, every pin of the four
-cells was reached. Each cell ran on a core of its own, and took 136 s (sa_xor2_1), 114 s
-(sa_xnor2_1), 421 s (sa_eq2_1) and 408 s (sa_cmpgt_1). An earlier run on the LEF files of
-commit bc34a67 found each cell with the same number of access points at every phase.
+phases (68 placements a cell), on the LEF files of the sleep designs committed with this text,
+every pin of the four cells was reached. Each cell ran on a core of its own, and took 59 s
+(sa_xor2_1), 98 s (sa_xnor2_1), 879 s (sa_eq2_1) and 629 s (sa_cmpgt_1). An earlier run on the
+LEF files of commit bc34a67 found each cell with the same number of access points at every
+phase.
 
 The second run routed, but its GDS failed DRC on mcon spacing: 5 ct.2 violations in KLayout's
 deck and 10 mcon.2 in Magic's, and the places signoff listed lay in sa_eq2_1 and sa_xor2_1

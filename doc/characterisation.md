@@ -6,14 +6,14 @@ specification, tt (1.80 V, 25 C) and ss (1.60 V, 100 C), with the kit's libs.tec
 and the [spice] options of signoff/cells.toml. Each cell, corner and output is one ngspice process
 (`python -m sameheightsynth.characterise job CELL CORNER OUTPUT`), so the model library loads once
 per process. Python drives the process through a pipe, runs a transient per request and reads the
-waveforms back with `wrdata`. Every ngspice run of the project, the characteriser's, the
-benches' and the sweeps', starts with the kit's own start-up lines (libs.tech/combined/spinit,
-HSPICE compatibility). Without them ngspice evaluates some of the kit's model bins differently,
-and an nfet_01v8 of 0.42 um at 0.18 um carried 7% less current at ss than in signoff's runs, so
-the ss tables of the sleep designs were 5 to 9% off those of `signoff run`. make -j shares the cores among the processes, and the last output of
-each cell also takes its input capacitance and leakage. `sameheightsynth.liberty` then writes one
-Liberty file per corner into build/lib, and `sameheightsynth.verilog` writes the Verilog models
-from the tt Liberty. `make views` copies both over the committed lib/ and verilog/.
+waveforms back with `wrdata`. Every ngspice run of the project starts with the kit's own start-up
+lines (libs.tech/combined/spinit, HSPICE compatibility). Without them ngspice evaluates some of
+the kit's model bins differently, and an nfet_01v8 of 0.42 um at 0.18 um carried 7% less current
+at ss than in signoff's runs, so the ss tables of the sleep designs were 5 to 9% off those of
+`signoff run`. make -j shares the cores among the processes, and the last output of each cell also
+takes its input capacitance and leakage. `sameheightsynth.liberty` then writes one Liberty file
+per corner into build/lib, and `sameheightsynth.verilog` writes the Verilog models from the tt
+Liberty. `make views` copies both over the committed lib/ and verilog/.
 
 ## Timing groups
 
