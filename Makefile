@@ -56,8 +56,12 @@ build/reports/lengths.csv: sameheightsynth/lengths.py sameheightsynth/strength.p
 		sameheightsynth/characterise.py signoff/cells.toml signoff/cells.limits.toml | $(VENV)/installed
 	$(PY) -m sameheightsynth.lengths
 
-extract: cells
-	$(SIGNOFF) extract signoff/cells.toml $(CELLS)
+extract: $(CELLS:%=build/extracted/%.spice)
+
+# signoff extract rewrites every netlist that it is given, and a rewritten netlist sends the cell
+# back through characterisation and the block, so a cell is extracted only when its GDS is newer
+build/extracted/%.spice: build/gds/%.gds
+	$(SIGNOFF) extract signoff/cells.toml $*
 
 # Liberty at each corner: one ngspice process per cell, corner and output (make -j shares the
 # cores), then one file per corner; the library name carries the corner's conditions
