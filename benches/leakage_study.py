@@ -923,6 +923,11 @@ def kit_label(study, cell):
     return COUNTERPARTS.get(cell) or f"{composition_name(cell)} (kit composition)"
 
 
+def timing_line(seconds, workers):
+    processes = "one ngspice or extraction process" if workers == 1 else f"{workers} ngspice or extraction processes"
+    return f"The study took {seconds:.0f} s with at most {processes} at a time."
+
+
 def report_text(study, record, seconds):
     run = (f"From the run of {record['commit']}, "
            f"{'a clean tree' if record['clean'] else 'a tree with uncommitted changes'}.")
@@ -944,7 +949,7 @@ def report_text(study, record, seconds):
              "onto the kit's tt Liberty, without the probe and lpflow cells that the flow's sky130hd platform "
              "keeps from synthesis. Each composition is simulated as one netlist of the kit's extracted cells, "
              "so a state's figure is the sum of its instances, each in the state that the inputs put it in.", "",
-             f"The study took {seconds:.0f} s on two cores, with at most two ngspice processes at a time. {run}", "",
+             f"{timing_line(seconds, WORKERS)} {run}", "",
              "## Corners", ""]
     lines += table(["Corner", "Process", "Supply (V)", "Temperature (C)"],
                    [[corner.name, corner.process, f"{corner.vdd:g}", f"{corner.temp:g}"] for corner in corners])

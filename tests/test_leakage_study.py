@@ -442,3 +442,10 @@ def test_block_section_without_a_summary_fails(tmp_path, text):
         summary.write_text(text)
     with pytest.raises(StudyError, match="run make block-sleep"):
         leakage_study.block_section(summary)
+
+
+@pytest.mark.parametrize("workers, words", [(1, "at most one ngspice or extraction process at a time"),
+                                            (7, "at most 7 ngspice or extraction processes at a time")])
+def test_the_report_names_the_workers_of_its_run(workers, words):
+    line = leakage_study.timing_line(683.4, workers)
+    assert line.startswith("The study took 683 s ") and words in line

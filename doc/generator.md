@@ -321,7 +321,7 @@ inside the band, and it is the next thing to look at if these rows tighten (desi
 
 | Test | What it holds |
 |---|---|
-| tests/test_cells.py | whole sites; edges equal the kit's template cells at both sides and flipped; an access point on every pin, found again from the GDS and LEF; no finger under 0.42 um; the LEF antenna areas against the CDL and the GDS; sa_xor2_1 and sa_xnor2_1 in 7 sites |
+| tests/test_cells.py | whole sites; edges equal the kit's template cells at both sides and flipped; an access point on every pin, found again from the GDS and LEF; no finger under 0.42 um; the LEF antenna areas against the CDL and the GDS; each cell no wider than the kit's cell or composition (sa_xnor2_1 is; the three sleep designs are listed misses) |
 | tests/test_placer.py | six distinct contacted gates, NOR2 with three pfet fingers per input, sharing only on one net, the pitches |
 | tests/test_folder.py | 0.65, 0.655, 0.835 and 0.84 um nfets, the 0.38 um finger and its model reason |
 | tests/test_netlist.py | the CDL reader on the kit's excerpt and on every bad input, lengths on and past the edges of the model bins |
