@@ -1061,7 +1061,8 @@ def report_text(study, record, seconds):
               f"The candidates for each cell are listed in {CANDIDATES}. Each one is built by the generator "
               f"into {OUT}/candidates/NAME, extracted by `signoff extract` with a configuration of its own, "
               "with resistors for its leakage and its rc arc and with capacitance only for its C arc, and "
-              "measured as above. The current cells are the before rows.", ""]
+              "measured as above. The rows named \"the library's\" are the cells as committed, and a candidate "
+              "whose name ends in _before_1 holds the cell's design from before the study.", ""]
     if study.candidates:
         lines += table(["Cell", "Candidate", "CDL", "Description"],
                        [[candidate.cell, candidate.name, str(candidate.cdl), candidate.about]
@@ -1071,7 +1072,7 @@ def report_text(study, record, seconds):
         lines += [f"{CANDIDATES} lists no candidate yet.", ""]
     rows = []
     for cell in LIBRARY:
-        designs = [(f"{cell} (before)", ("ours", cell))]
+        designs = [(f"{cell} (the library's)", ("ours", cell))]
         designs += [(candidate.name, ("candidate", candidate.name)) for candidate in study.candidates
                     if candidate.cell == cell]
         for corner in corners:

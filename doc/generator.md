@@ -317,6 +317,28 @@ resistance is 0.78 to 0.83 of the extraction's. The router feeds a terminal stra
 finger from one contact, and the extraction's path through the diffusion is longer. The gap is
 inside the band, and it is the next thing to look at if these rows tighten (design review 43).
 
+The sleep designs of the leakage study (doc/leakage.md) draw some pfets at 0.25 um in two 1.0 um
+fingers, and on them the bench first read 23.6 for the resistance of paoi in sa_xor2_1 and of pnor
+in sa_cmpgt_1. Both are stack nodes that feed no gate, and the router timed them from their
+leftmost contact, which sat on the far one of two twin fingers, while the bench took the twin on
+the island that the two nets share with the rail finger. The report now times such a node from a
+finger that joins it to a rail. Twin fingers that the extraction cannot tell apart are paired by
+resistance for the resistance figure, as they are paired by delay for the moments. On the sleep
+designs the figures are then:
+
+| Cell | Ratio | Resistance ratio | Capacitance ratio | Small error |
+|---|---|---|---|---|
+| sa_xor2_1 | 0.390 (pnor) | 0.82 (pnor) | 0.852 | 0.0049 ps |
+| sa_xnor2_1 | 1.735 (pin Y) | 0.83 (inand) | 0.894 | 0.0072 ps |
+| sa_eq2_1 | 1.779 (peq) | 0.77 (x1) | 0.892 | 0.018 ps |
+| sa_cmpgt_1 | 0.377 (GT_out) | 0.82 (pin GT_out) | 0.856 | 0.0047 ps |
+
+The same one-off computation on Magic's own nodes as above, run on this build, reads 0.78 on pnor
+of sa_xor2_1 (all of its 189 aF sits behind the 1548 ohm in signoff's netlist, half of it at the
+driving terminal in Magic's) and 0.87 on peq of sa_eq2_1. Every input and inner net is then within
+the band, and the outputs are not: X of sa_xor2_1 reads 0.61, X of sa_eq2_1 0.68 and GT_out of
+sa_cmpgt_1 0.54 (signoff/pending, library:elmore_outputs).
+
 ## What the tests hold
 
 | Test | What it holds |
