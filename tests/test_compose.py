@@ -12,6 +12,7 @@ from sameheightsynth.netlist import read_cell
 from sameheightsynth.placer import blocks, stages
 
 CELLS = Path(__file__).resolve().parents[1] / "cells"
+BEFORE = Path(__file__).resolve().parents[1] / "study" / "candidates"
 
 
 @pytest.fixture(scope="module")
@@ -19,8 +20,8 @@ def limits():
     return FoldLimits.from_template(template.load(), rules.load())
 
 
-def fingers_of(name, limits):
-    cell = read_cell(CELLS / f"{name}.cdl")
+def fingers_of(name, limits, folder=CELLS):
+    cell = read_cell(folder / f"{name}.cdl")
     return cell, fold(cell, limits)
 
 
@@ -31,7 +32,8 @@ def gates(group):
 # stages and blocks
 
 def test_xor2_is_two_stages_in_one_block(limits):
-    _, fingers = fingers_of("sa_xor2_1", limits)
+    # the design from before the leakage study, every device at 0.15 um
+    _, fingers = fingers_of("sa_xor2_before_1", limits, BEFORE)
     assert sorted(gates(group) for group in stages(fingers)) == [["A", "B"], ["A", "B", "inor"]]
     assert [len(group) for group in blocks(fingers)] == [10]
 

@@ -426,7 +426,7 @@ def test_default_gmin_pushes_the_least_state_out(extracted_xor2, tmp_path, capsy
     cell = leakage.Cell("sa_xor2_1", PORTS, INPUTS, {})
     simulation = leakage.simulate([cell], setting)["sa_xor2_1"]
     least = min(simulation, key=simulation.get)
-    assert 0.2e-12 < simulation[least] < 1e-12
+    assert 0.05e-12 < simulation[least] < 1e-12
 
     second = tmp_path / "gmin_1e-12"
     second.mkdir()

@@ -85,6 +85,24 @@ models and on build/block/6_final.v with ours and the kit's functional models. `
 block-sim-rtl` fails, as it must, on tests/faults/block_stage_wiring.patch, which wires slice 2
 to address bit 3 (the [[fault]] block_stage_wiring).
 
+### With the sleep designs
+
+The central cells now have the designs of the leakage study (doc/leakage.md), and the block was
+built again with them (a local `make block` on commit 6c71ce5). The flow places the same twelve
+cells of ours, which now take 263 um2 (sa_cmpgt_1 28.8 um2, sa_eq2_1 27.5, sa_xor2_1 15.0 and
+sa_xnor2_1 8.8 each), and the design area is 469 um2, 24% of the core. The resizer used 16 port
+and repair buffers (buf_2, buf_6, clkbuf_2 and clkdlybuf4s25_1). Pin access found an access
+point for every pin (#stdCellPinNoAp = 0), and the signoff run of commit 5dd1398 passed the
+routed check, with LVS matching 394 devices and no violation in Magic's or KLayout's DRC. The
+Icarus testbench passes all 64 addresses on the routed netlist with the new Verilog models.
+
+The block no longer meets its 3.5 ns clock. The worst path is the same, from addr[5] through the
+six slices to hit, and it arrives at 3.13 ns against 2.80 ns required, a slack of -0.33 ns
+(signoff/pending, library:block_timing). Each slice now passes its result from GT_in to GT_out
+in 0.31 to 0.34 ns, against 0.23 to 0.25 ns before. In sleep GT_out sits at 0 with MPgto off,
+so MPgto is drawn at 0.25 um in two 1.0 um fingers to cut its drain-to-well leakage, and its
+gate now puts 2.8 fF on gtb, against 1.0 fF before.
+
 The flow's platform GDS holds older copies of three kit cells, clkdlybuf4s15_1,
 clkdlybuf4s18_1 and buf_16, in which a poly contact overlaps its poly by less than the 0.08 um
 of licon.8a. Read alone in Magic (sky130A rc file, drc(full)) each of them fails that rule,
@@ -165,18 +183,20 @@ of our cells. It defaults to study/sleep_states.toml.
 For each of the 64 addresses, with the stored value 100000, every instance takes the Liberty
 leakage of the `when` group that holds its state. A cell without inputs (conb_1) takes its
 cell_leakage_power. The totals are written to build/reports/block_sleep.csv, with our part and
-the kit's apart. A local `make block` and `make block-sleep` on commit f52aeec gave these
-figures at address 0.
+the kit's apart. With the sleep designs, a local `make block` on commit 6c71ce5 and `make
+block-sleep` on ff9d892 (the same cells) gave these figures at address 0. Before the study, on
+commit f52aeec, the same sums were 67.36 pW for ours, 110.33 pW for the kit's 25 instances and
+177.69 pW in all.
 
 | Part | Instances | Leakage at address 0 (pW) |
 |---|---|---|
-| ours | 12 | 67.36 |
-| the kit's | 25 | 110.33 |
-| total | 37 | 177.69 |
+| ours | 12 | 4.34 |
+| the kit's | 27 | 110.68 |
+| total | 39 | 115.03 |
 
-Address 0 ranks 53 of the 64 addresses by the total and 38 by our part alone (1 = least). The
-least total is 146.24 pW at 110100 and the greatest 183.64 pW at 001010. The ten ties give
-32.40 pW of the kit's part, 3.24 pW each in the kit's Liberty.
+Address 0 ranks 11 of the 64 addresses by the total and 1 by our part alone (1 = least), where
+it ranked 53 and 38 before. The least total is 104.26 pW at 100000 and the greatest 132.26 pW at
+000111. The ten ties give 32.40 pW of the kit's part, 3.24 pW each in the kit's Liberty.
 
 ### Operating point check
 
@@ -191,10 +211,10 @@ fails when a net sits more than 2% of the supply away from its evaluated level.
 
 Each of our instances must read its Liberty state to within 0.95 to 1.05, the band that the
 Specification limits of the sameheightsynth library set for Liberty leakage (its leakage specs). In the run above our twelve
-instances read 0.999998 to 1.000013. The kit's instances are listed beside the kit's Liberty
-and not judged. Its buffers and or2_1 read 0.55 (or2_1) to 2.04 (buf_4) times their Liberty
-states, and the ties draw nothing, because the resistors of conb_1 carry no current into a
-gate. The DEF places 219 fill cells and 27 tapvpwrvgnd_1 that the routed netlist leaves out.
+instances read 1.0000 to 1.0000 as printed. The kit's instances are listed beside the kit's
+Liberty and not judged. Its buffers and or2_1 read 0.55 (or2_1) to 2.73 (buf_6) times their
+Liberty states, and the ties draw nothing, because the resistors of conb_1 carry no current into a
+gate. The DEF places 221 fill cells and 27 tapvpwrvgnd_1 that the routed netlist leaves out.
 Their SPICE netlists hold no device, so they have no leakage path and are left out of both the
 sum and the operating point. A decap would be left out too, because its transistors have drain,
 source and body on one rail and the kit's models leave gate tunnelling out (igcmod and igbmod

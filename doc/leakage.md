@@ -8,7 +8,7 @@ Leakage is taken from an operating point of each input state, as the characteris
 
 The kit compositions come from Yosys and ABC, mapping the function in the first line of our CDL onto the kit's tt Liberty, without the probe and lpflow cells that the flow's sky130hd platform keeps from synthesis. Each composition is simulated as one netlist of the kit's extracted cells, so a state's figure is the sum of its instances, each in the state that the inputs put it in.
 
-The study took 721 s on two cores, with at most two ngspice processes at a time. From the run of 8257967, a clean tree.
+The study took 811 s with at most 5 ngspice or extraction processes at a time. From the run of 5dd1398, a clean tree.
 
 ## Corners
 
@@ -17,7 +17,7 @@ The study took 721 s on two cores, with at most two ngspice processes at a time.
 | tt | tt | 1.8 | 25 |
 | ss | ss | 1.6 | 100 |
 
-From the run of 8257967, a clean tree.
+From the run of 5dd1398, a clean tree.
 
 ## Kit compositions
 
@@ -26,7 +26,7 @@ From the run of 8257967, a clean tree.
 | sa_eq2_1 | kit_sa_eq2_1 | 2 sky130_fd_sc_hd__xor2_1, 1 sky130_fd_sc_hd__nor2_1 | none |
 | sa_cmpgt_1 | kit_sa_cmpgt_1 | 1 sky130_fd_sc_hd__clkinv_1, 2 sky130_fd_sc_hd__nand2b_1, 1 sky130_fd_sc_hd__o21bai_1, 1 sky130_fd_sc_hd__and3_1 | none |
 
-The mapped netlists are written to build/study/compose/ on every run. From the run of 8257967, a clean tree.
+The mapped netlists are written to build/study/compose/ on every run. From the run of 5dd1398, a clean tree.
 
 ## Leakage by state
 
@@ -36,12 +36,12 @@ Each table lists the states in our cell's input order, with the sleep states mar
 
 | A B | Sleep | Ours tt | Kit tt | Ours ss | Kit ss |
 |---|---|---|---|---|---|
-| 00 | sleep | 2.827 | 3.126 | 5.274 | 14.37 |
-| 01 |  | 2.978 | 3.085 | 12.08 | 17.13 |
-| 10 |  | 0.3567 | 0.549 | 12.33 | 17.32 |
-| 11 | sleep | 2.931 | 2.931 | 11.1 | 11.18 |
+| 00 | sleep | 0.1184 | 3.126 | 6.104 | 14.37 |
+| 01 |  | 0.4585 | 3.085 | 15.92 | 17.13 |
+| 10 |  | 0.4195 | 0.549 | 22.18 | 17.32 |
+| 11 | sleep | 0.1302 | 2.931 | 11.3 | 11.18 |
 
-From the run of 8257967, a clean tree.
+From the run of 5dd1398, a clean tree.
 
 ### sa_xnor2_1 beside sky130_fd_sc_hd__xnor2_1
 
@@ -52,53 +52,53 @@ From the run of 8257967, a clean tree.
 | 10 |  | 2.893 | 3.05 | 6.508 | 10.18 |
 | 11 |  | 5.63 | 5.628 | 14.2 | 9.913 |
 
-From the run of 8257967, a clean tree.
+From the run of 5dd1398, a clean tree.
 
 ### sa_eq2_1 beside kit_sa_eq2_1 (kit composition)
 
 | A1 A0 B1 B0 | Sleep | Ours tt | Kit tt | Ours ss | Kit ss |
 |---|---|---|---|---|---|
-| 0000 | sleep | 6.046 | 6.666 | 21 | 39.17 |
-| 0001 | sleep | 8.232 | 6.343 | 15.72 | 35.55 |
-| 0010 | sleep | 5.654 | 8.921 | 16.24 | 35.29 |
-| 0011 | sleep | 8.116 | 8.873 | 16.85 | 37.74 |
-| 0100 |  | 5.78 | 3.808 | 16.69 | 35.74 |
-| 0101 |  | 6.039 | 6.472 | 26.25 | 35.98 |
-| 0110 |  | 5.663 | 6.338 | 17.81 | 37.93 |
-| 0111 |  | 5.648 | 8.727 | 21.49 | 32.1 |
-| 1000 |  | 3.202 | 6.386 | 17.2 | 35.48 |
-| 1001 |  | 5.663 | 6.338 | 17.81 | 37.93 |
-| 1010 |  | 6.039 | 6.472 | 26.25 | 35.98 |
-| 1011 |  | 8.226 | 6.149 | 20.98 | 32.37 |
-| 1100 |  | 3.211 | 3.802 | 18.77 | 38.12 |
-| 1101 |  | 3.195 | 6.191 | 22.45 | 32.29 |
-| 1110 |  | 5.773 | 3.613 | 21.94 | 32.56 |
-| 1111 |  | 6.033 | 6.277 | 31.51 | 32.8 |
+| 0000 | sleep | 0.1374 | 6.666 | 11.44 | 39.17 |
+| 0001 | sleep | 0.3543 | 6.343 | 17.23 | 35.55 |
+| 0010 | sleep | 0.292 | 8.921 | 23.74 | 35.29 |
+| 0011 | sleep | 0.5067 | 8.873 | 25.08 | 37.74 |
+| 0100 |  | 0.3962 | 3.808 | 19.86 | 35.74 |
+| 0101 |  | 0.1927 | 6.472 | 17.68 | 35.98 |
+| 0110 |  | 0.5487 | 6.338 | 27.72 | 37.93 |
+| 0111 |  | 0.3473 | 8.727 | 29.98 | 32.1 |
+| 1000 |  | 0.3339 | 6.386 | 26.38 | 35.48 |
+| 1001 |  | 0.5487 | 6.338 | 27.72 | 37.93 |
+| 1010 |  | 0.1927 | 6.472 | 17.68 | 35.98 |
+| 1011 |  | 0.4096 | 6.149 | 23.47 | 32.37 |
+| 1100 |  | 0.5906 | 3.802 | 30.35 | 38.12 |
+| 1101 |  | 0.3893 | 6.191 | 32.61 | 32.29 |
+| 1110 |  | 0.4515 | 3.613 | 26.1 | 32.56 |
+| 1111 |  | 0.2481 | 6.277 | 23.92 | 32.8 |
 
-From the run of 8257967, a clean tree.
+From the run of 5dd1398, a clean tree.
 
 ### sa_cmpgt_1 beside kit_sa_cmpgt_1 (kit composition)
 
 | EQ_in GT_in A B | Sleep | Ours tt | Kit tt | Ours ss | Kit ss |
 |---|---|---|---|---|---|
-| 0000 | sleep | 8.373 | 8.748 | 17.94 | 28.81 |
-| 0001 | sleep | 9.131 | 17.81 | 18.6 | 22.74 |
-| 0010 |  | 5.858 | 15.23 | 19.37 | 23.44 |
-| 0011 |  | 9.244 | 16.83 | 23.06 | 30.35 |
-| 0100 |  | 8.403 | 7.54 | 20.69 | 33.43 |
-| 0101 |  | 9.16 | 16.6 | 21.35 | 27.36 |
-| 0110 |  | 5.837 | 16.6 | 22.09 | 27.35 |
-| 0111 |  | 9.272 | 15.62 | 25.8 | 34.98 |
-| 1000 | sleep | 10.08 | 23.6 | 26.8 | 37.78 |
-| 1001 | sleep | 10.6 | 23.1 | 21.59 | 26.36 |
-| 1010 |  | 5.003 | 18 | 26.53 | 34.52 |
-| 1011 |  | 10.99 | 31.68 | 33.07 | 39.33 |
-| 1100 |  | 10.1 | 22.39 | 28.42 | 42.12 |
-| 1101 |  | 10.59 | 21.89 | 23.2 | 30.7 |
-| 1110 |  | 7.256 | 21.71 | 23.79 | 27.6 |
-| 1111 |  | 10.97 | 30.47 | 33.53 | 43.66 |
+| 0000 | sleep | 0.4879 | 8.748 | 10.2 | 28.81 |
+| 0001 | sleep | 0.5917 | 17.81 | 15.98 | 22.74 |
+| 0010 |  | 0.6075 | 15.23 | 23.22 | 23.44 |
+| 0011 |  | 0.4608 | 16.83 | 12.92 | 30.35 |
+| 0100 |  | 3.146 | 7.54 | 15.63 | 33.43 |
+| 0101 |  | 3.248 | 16.6 | 21.42 | 27.36 |
+| 0110 |  | 3.214 | 16.6 | 28.63 | 27.35 |
+| 0111 |  | 3.117 | 15.62 | 18.34 | 34.98 |
+| 1000 | sleep | 0.4151 | 23.6 | 14.47 | 37.78 |
+| 1001 | sleep | 0.5904 | 23.1 | 22.64 | 26.36 |
+| 1010 |  | 0.9111 | 18 | 36.73 | 34.52 |
+| 1011 |  | 0.4259 | 31.68 | 18.35 | 39.33 |
+| 1100 |  | 3.066 | 22.39 | 18.78 | 42.12 |
+| 1101 |  | 3.205 | 21.89 | 26.94 | 30.7 |
+| 1110 |  | 3.164 | 21.71 | 34 | 27.6 |
+| 1111 |  | 3.036 | 30.47 | 21.48 | 43.66 |
 
-From the run of 8257967, a clean tree.
+From the run of 5dd1398, a clean tree.
 
 ### sky130_fd_sc_hd__xor3_1
 
@@ -115,7 +115,7 @@ No cell of ours has this function yet, so the kit cell is listed alone for the t
 | 110 | 16.74 | 51.25 |
 | 111 | 16.76 | 54.21 |
 
-From the run of 8257967, a clean tree.
+From the run of 5dd1398, a clean tree.
 
 ## Worst sleep state, least state and mean
 
@@ -123,16 +123,16 @@ The worst sleep state is the sleep state that leaks most, and the kit's is taken
 
 | Cell | Corner | Worst sleep, ours | Worst sleep, kit | Least, ours | Least, kit | Mean, ours | Mean, kit |
 |---|---|---|---|---|---|---|---|
-| sa_xor2_1 | tt | 2.931 (11) | 3.126 (00) | 0.3567 (10) | 0.549 (10) | 2.273 | 2.423 |
-| sa_xor2_1 | ss | 11.1 (11) | 14.37 (00) | 5.274 (00) | 11.18 (11) | 10.19 | 15 |
+| sa_xor2_1 | tt | 0.1302 (11) | 3.126 (00) | 0.1184 (00) | 0.549 (10) | 0.2817 | 2.423 |
+| sa_xor2_1 | ss | 11.3 (11) | 14.37 (00) | 6.104 (00) | 11.18 (11) | 13.88 | 15 |
 | sa_xnor2_1 | tt | 0.3276 (00) | 0.3398 (00) | 0.3276 (00) | 0.3398 (00) | 3.582 | 3.651 |
 | sa_xnor2_1 | ss | 13.87 (00) | 15.58 (00) | 4.876 (01) | 9.9 (01) | 9.862 | 11.39 |
-| sa_eq2_1 | tt | 8.232 (0001) | 8.921 (0010) | 3.195 (1101) | 3.613 (1110) | 5.783 | 6.336 |
-| sa_eq2_1 | ss | 21 (0000) | 39.17 (0000) | 15.72 (0001) | 32.1 (0111) | 20.56 | 35.44 |
-| sa_cmpgt_1 | tt | 10.6 (1001) | 23.6 (1000) | 5.003 (1010) | 7.54 (0100) | 8.804 | 19.24 |
-| sa_cmpgt_1 | ss | 26.8 (1000) | 37.78 (1000) | 17.94 (0000) | 22.74 (0001) | 24.11 | 31.91 |
+| sa_eq2_1 | tt | 0.5067 (0011) | 8.921 (0010) | 0.1374 (0000) | 3.613 (1110) | 0.3712 | 6.336 |
+| sa_eq2_1 | ss | 25.08 (0011) | 39.17 (0000) | 11.44 (0000) | 32.1 (0111) | 23.81 | 35.44 |
+| sa_cmpgt_1 | tt | 0.5917 (0001) | 23.6 (1000) | 0.4151 (1000) | 7.54 (0100) | 1.855 | 19.24 |
+| sa_cmpgt_1 | ss | 22.64 (1001) | 37.78 (1000) | 10.2 (0000) | 22.74 (0001) | 21.23 | 31.91 |
 
-From the run of 8257967, a clean tree.
+From the run of 5dd1398, a clean tree.
 
 The kit cell alone has no sleep state of ours, so its largest state stands in.
 
@@ -141,7 +141,7 @@ The kit cell alone has no sleep state of ours, so its largest state stands in.
 | sky130_fd_sc_hd__xor3_1 | tt | 19.27 (011) | 11.91 (100) | 15.59 |
 | sky130_fd_sc_hd__xor3_1 | ss | 60.91 (001) | 51.25 (110) | 56.03 |
 
-From the run of 8257967, a clean tree.
+From the run of 5dd1398, a clean tree.
 
 ## Worst arc
 
@@ -155,121 +155,123 @@ Each pair is timed at one input slew and load, taken from the kit's tt Liberty f
 | sa_cmpgt_1 | sky130_fd_sc_hd__xnor2_1 | 122.5 | 204.1 | 18.25 |
 | sky130_fd_sc_hd__xor3_1 | sky130_fd_sc_hd__xor3_1 | 122.5 | 204.1 | 21.12 |
 
-From the run of 8257967, a clean tree.
+From the run of 5dd1398, a clean tree.
 
 | Cell | Corner | Ours, C (ps) | Ours, rc (ps) | Kit, C (ps) | Kit Liberty (ps) | Ratio, C | Ratio, rc over kit C |
 |---|---|---|---|---|---|---|---|
-| sa_xor2_1 | tt | 416.8 | 476.5 | 404.4 | 372.9 | 1.03 | 1.18 |
-| sa_xor2_1 | ss | 612.1 | 680.3 | 574.7 | 590.3 | 1.06 | 1.18 |
+| sa_xor2_1 | tt | 432.8 | 485.3 | 404.4 | 372.9 | 1.07 | 1.20 |
+| sa_xor2_1 | ss | 638.2 | 705.9 | 574.7 | 590.3 | 1.11 | 1.23 |
 | sa_xnor2_1 | tt | 410.1 | 452.7 | 410.4 | 407.4 | 1.00 | 1.10 |
 | sa_xnor2_1 | ss | 581.9 | 630.7 | 582.5 | 648.1 | 1.00 | 1.08 |
-| sa_eq2_1 | tt | 591.3 | 647.5 | 535.7 |  | 1.10 | 1.21 |
-| sa_eq2_1 | ss | 885.8 | 951.1 | 780.9 |  | 1.13 | 1.22 |
-| sa_cmpgt_1 | tt | 666.5 | 715.8 | 565.0 |  | 1.18 | 1.27 |
-| sa_cmpgt_1 | ss | 1029.6 | 1086.5 | 840.6 |  | 1.22 | 1.29 |
+| sa_eq2_1 | tt | 591.0 | 666.3 | 535.7 |  | 1.10 | 1.24 |
+| sa_eq2_1 | ss | 896.2 | 980.2 | 780.9 |  | 1.15 | 1.26 |
+| sa_cmpgt_1 | tt | 660.4 | 735.3 | 565.0 |  | 1.17 | 1.30 |
+| sa_cmpgt_1 | ss | 1070.2 | 1139.5 | 840.6 |  | 1.27 | 1.36 |
 | sky130_fd_sc_hd__xor3_1 | tt |  |  | 537.6 | 539.2 |  |  |
 | sky130_fd_sc_hd__xor3_1 | ss |  |  | 843.5 | 1020.9 |  |  |
 
 The kit Liberty column is the largest cell_rise or cell_fall of the kit cell's own Liberty at the same corner and point, interpolated linearly in load and slew, as a check on the simulation of the kit's netlist. The ratios are ours over the kit's simulated figure.
 
-From the run of 8257967, a clean tree.
+From the run of 5dd1398, a clean tree.
 
 | Cell | Corner | Worst arc, ours C | Worst arc, ours rc | Worst arc, kit |
 |---|---|---|---|---|
-| sa_xor2_1 | tt | A rise (B=0) to X rise | A rise (B=0) to X rise | A fall (B=1) to X rise |
-| sa_xor2_1 | ss | A rise (B=0) to X rise | A rise (B=0) to X rise | A fall (B=1) to X rise |
+| sa_xor2_1 | tt | A rise (B=0) to X rise | B rise (A=0) to X rise | A fall (B=1) to X rise |
+| sa_xor2_1 | ss | A rise (B=0) to X rise | A fall (B=0) to X fall | A fall (B=1) to X rise |
 | sa_xnor2_1 | tt | A fall (B=0) to Y rise | A fall (B=0) to Y rise | A fall (B=0) to Y rise |
 | sa_xnor2_1 | ss | A fall (B=0) to Y rise | A fall (B=0) to Y rise | A fall (B=0) to Y rise |
 | sa_eq2_1 | tt | A1 fall (A0=1 B1=0 B0=1) to X rise | A1 fall (A0=1 B1=0 B0=1) to X rise | A0 fall (A1=1 B1=1 B0=0) to X rise |
 | sa_eq2_1 | ss | A1 fall (A0=1 B1=0 B0=1) to X rise | A1 fall (A0=1 B1=0 B0=1) to X rise | A0 fall (A1=1 B1=1 B0=0) to X rise |
 | sa_cmpgt_1 | tt | A fall (EQ_in=1 GT_in=0 B=0) to EQ_out rise | A fall (EQ_in=1 GT_in=0 B=0) to EQ_out rise | B fall (EQ_in=1 GT_in=0 A=1) to GT_out rise |
-| sa_cmpgt_1 | ss | A fall (EQ_in=1 GT_in=0 B=0) to EQ_out rise | A fall (EQ_in=1 GT_in=0 B=0) to EQ_out rise | B fall (EQ_in=1 GT_in=0 A=1) to GT_out rise |
+| sa_cmpgt_1 | ss | A rise (EQ_in=1 GT_in=0 B=0) to GT_out rise | A rise (EQ_in=1 GT_in=0 B=0) to GT_out rise | B fall (EQ_in=1 GT_in=0 A=1) to GT_out rise |
 | sky130_fd_sc_hd__xor3_1 | tt |  |  | A fall (B=0 C=1) to X rise |
 | sky130_fd_sc_hd__xor3_1 | ss |  |  | A rise (B=0 C=1) to X fall |
 
-From the run of 8257967, a clean tree.
+From the run of 5dd1398, a clean tree.
 
 ## Candidates
 
-The candidates for each cell are listed in study/candidates.toml. Each one is built by the generator into build/study/candidates/NAME, extracted by `signoff extract` with a configuration of its own, with resistors for its leakage and its rc arc and with capacitance only for its C arc, and measured as above. The current cells are the before rows.
+The candidates for each cell are listed in study/candidates.toml. Each one is built by the generator into build/study/candidates/NAME, extracted by `signoff extract` with a configuration of its own, with resistors for its leakage and its rc arc and with capacitance only for its C arc, and measured as above. The rows named "the library's" are the cells as committed, and a candidate whose name ends in _before_1 holds the cell's design from before the study.
 
 | Cell | Candidate | CDL | Description |
 |---|---|---|---|
+| sa_xor2_1 | sa_xor2_before_1 | study/candidates/sa_xor2_before_1.cdl | before the study: every device at 0.15 um |
 | sa_xor2_1 | sa_xor2_l18_1 | study/candidates/sa_xor2_l18_1.cdl | MPnorb and MPaoic, the pfets off over a grounded drain in 11 and 00, at 0.18 um |
 | sa_xor2_1 | sa_xor2_l25_1 | study/candidates/sa_xor2_l25_1.cdl | MPnorb and MPaoic at 0.25 um, 1.0 um each |
 | sa_xor2_1 | sa_xor2_l25w_1 | study/candidates/sa_xor2_l25w_1.cdl | MPnorb at 0.25 um, MPaoic at 0.25 um in two 1.0 um fingers |
 | sa_xor2_1 | sa_xor2_l25n65_1 | study/candidates/sa_xor2_l25n65_1.cdl | as l25w, with the NOR2 nfets widened to 0.65 um at 0.15 um |
+| sa_eq2_1 | sa_eq2_before_1 | study/candidates/sa_eq2_before_1.cdl | before the study: every device at 0.15 um |
 | sa_eq2_1 | sa_eq2_l25_1 | study/candidates/sa_eq2_l25_1.cdl | every pfet off over a grounded node in sleep at 0.25 um and 1.0 um, the off nfets at 0.18 um, no widening |
-| sa_xor2_1 | sa_xor2_sleep_1 | study/candidates/sa_xor2_sleep_1.cdl | kept: as l25w, with the NOR2 nfets in two 0.42 um fingers at 0.18 um and MNaoic at 0.65 um |
-| sa_eq2_1 | sa_eq2_sleep_1 | study/candidates/sa_eq2_sleep_1.cdl | kept: as l25, with the NOR2 pfets in two 1.0 um fingers, the A-side NOR pfets at 1.0 um and MNaoic at 0.65 um |
-| sa_cmpgt_1 | sa_cmpgt_sleep_1 | study/candidates/sa_cmpgt_sleep_1.cdl | kept: MPgto, MPeqe, MPaoic and MPnorb at 0.25 um in two 1.0 um fingers, MPinv at 0.25 um and 1.0 um, the EQ_out NOR2 nfets at 0.18 um |
+| sa_cmpgt_1 | sa_cmpgt_before_1 | study/candidates/sa_cmpgt_before_1.cdl | before the study: every device at 0.15 um |
 
 | Cell | Design | Corner | Worst sleep (pW) | Least (pW) | Mean (pW) | Worst arc, C (ps) | Worst arc, rc (ps) |
 |---|---|---|---|---|---|---|---|
-| sa_xor2_1 | sa_xor2_1 (before) | tt | 2.931 (11) | 0.3567 (10) | 2.273 | 416.8 | 476.5 |
+| sa_xor2_1 | sa_xor2_1 (the library's) | tt | 0.1302 (11) | 0.1184 (00) | 0.2817 | 432.8 | 485.3 |
+| sa_xor2_1 | sa_xor2_before_1 | tt | 2.931 (11) | 0.3567 (10) | 2.273 | 416.8 | 476.5 |
 | sa_xor2_1 | sa_xor2_l18_1 | tt | 0.7493 (11) | 0.3139 (10) | 0.6603 | 443.7 | 487.1 |
 | sa_xor2_1 | sa_xor2_l25_1 | tt | 0.1582 (00) | 0.1148 (11) | 0.2125 | 550.1 | 596.0 |
 | sa_xor2_1 | sa_xor2_l25w_1 | tt | 0.1985 (00) | 0.1287 (11) | 0.2265 | 458.2 | 504.4 |
 | sa_xor2_1 | sa_xor2_l25n65_1 | tt | 0.4974 (00) | 0.1287 (11) | 0.3012 | 435.4 | 482.2 |
-| sa_xor2_1 | sa_xor2_sleep_1 | tt | 0.1302 (11) | 0.1184 (00) | 0.2817 | 432.8 | 485.3 |
-| sa_xor2_1 | sa_xor2_1 (before) | ss | 11.1 (11) | 5.274 (00) | 10.19 | 612.1 | 680.3 |
+| sa_xor2_1 | sa_xor2_1 (the library's) | ss | 11.3 (11) | 6.104 (00) | 13.88 | 638.2 | 705.9 |
+| sa_xor2_1 | sa_xor2_before_1 | ss | 11.1 (11) | 5.274 (00) | 10.19 | 612.1 | 680.3 |
 | sa_xor2_1 | sa_xor2_l18_1 | ss | 10.53 (11) | 4.487 (00) | 9.671 | 659.1 | 701.0 |
 | sa_xor2_1 | sa_xor2_l25_1 | ss | 10.25 (11) | 4.225 (00) | 9.507 | 823.3 | 865.3 |
 | sa_xor2_1 | sa_xor2_l25w_1 | ss | 7.104 (11) | 2.59 (00) | 9.082 | 677.6 | 729.8 |
 | sa_xor2_1 | sa_xor2_l25n65_1 | ss | 11.61 (00) | 7.104 (11) | 11.34 | 642.7 | 680.5 |
-| sa_xor2_1 | sa_xor2_sleep_1 | ss | 11.3 (11) | 6.104 (00) | 13.88 | 638.2 | 705.9 |
-| sa_xnor2_1 | sa_xnor2_1 (before) | tt | 0.3276 (00) | 0.3276 (00) | 3.582 | 410.1 | 452.7 |
-| sa_xnor2_1 | sa_xnor2_1 (before) | ss | 13.87 (00) | 4.876 (01) | 9.862 | 581.9 | 630.7 |
-| sa_eq2_1 | sa_eq2_1 (before) | tt | 8.232 (0001) | 3.195 (1101) | 5.783 | 591.3 | 647.5 |
+| sa_xnor2_1 | sa_xnor2_1 (the library's) | tt | 0.3276 (00) | 0.3276 (00) | 3.582 | 410.1 | 452.7 |
+| sa_xnor2_1 | sa_xnor2_1 (the library's) | ss | 13.87 (00) | 4.876 (01) | 9.862 | 581.9 | 630.7 |
+| sa_eq2_1 | sa_eq2_1 (the library's) | tt | 0.5067 (0011) | 0.1374 (0000) | 0.3712 | 591.0 | 666.3 |
+| sa_eq2_1 | sa_eq2_before_1 | tt | 8.232 (0001) | 3.195 (1101) | 5.783 | 591.3 | 647.5 |
 | sa_eq2_1 | sa_eq2_l25_1 | tt | 0.4406 (0000) | 0.1304 (0010) | 0.2731 | 909.7 | 978.5 |
-| sa_eq2_1 | sa_eq2_sleep_1 | tt | 0.5067 (0011) | 0.1374 (0000) | 0.3712 | 591.0 | 666.3 |
-| sa_eq2_1 | sa_eq2_1 (before) | ss | 21 (0000) | 15.72 (0001) | 20.56 | 885.8 | 951.1 |
+| sa_eq2_1 | sa_eq2_1 (the library's) | ss | 25.08 (0011) | 11.44 (0000) | 23.81 | 896.2 | 980.2 |
+| sa_eq2_1 | sa_eq2_before_1 | ss | 21 (0000) | 15.72 (0001) | 20.56 | 885.8 | 951.1 |
 | sa_eq2_1 | sa_eq2_l25_1 | ss | 23.86 (0000) | 13.14 (0001) | 21.04 | 1407.7 | 1484.7 |
-| sa_eq2_1 | sa_eq2_sleep_1 | ss | 25.08 (0011) | 11.44 (0000) | 23.81 | 896.2 | 980.2 |
-| sa_cmpgt_1 | sa_cmpgt_1 (before) | tt | 10.6 (1001) | 5.003 (1010) | 8.804 | 666.5 | 715.8 |
-| sa_cmpgt_1 | sa_cmpgt_sleep_1 | tt | 0.5917 (0001) | 0.4151 (1000) | 1.855 | 660.4 | 735.3 |
-| sa_cmpgt_1 | sa_cmpgt_1 (before) | ss | 26.8 (1000) | 17.94 (0000) | 24.11 | 1029.6 | 1086.5 |
-| sa_cmpgt_1 | sa_cmpgt_sleep_1 | ss | 22.64 (1001) | 10.2 (0000) | 21.23 | 1070.2 | 1139.5 |
+| sa_cmpgt_1 | sa_cmpgt_1 (the library's) | tt | 0.5917 (0001) | 0.4151 (1000) | 1.855 | 660.4 | 735.3 |
+| sa_cmpgt_1 | sa_cmpgt_before_1 | tt | 10.6 (1001) | 5.003 (1010) | 8.804 | 666.5 | 715.8 |
+| sa_cmpgt_1 | sa_cmpgt_1 (the library's) | ss | 22.64 (1001) | 10.2 (0000) | 21.23 | 1070.2 | 1139.5 |
+| sa_cmpgt_1 | sa_cmpgt_before_1 | ss | 26.8 (1000) | 17.94 (0000) | 24.11 | 1029.6 | 1086.5 |
 
-From the run of 8257967, a clean tree.
+From the run of 5dd1398, a clean tree.
 
 ## The block in sleep
 
 From build/reports/block_sleep.md, written by `make block-sleep` (sameheightsynth/block_sleep.py) on the routed block.
 
-At address 0, with the stored value 100000, the Liberty states of the rangecmp6 instances add up to 177.69 pW, 67.36 pW in our 12 and 110.33 pW in the kit's 25. Among the 64 addresses, address 0 ranks 53 by the total and 38 by our part alone (1 = least). The least total is 146.24 pW at address 110100 and the greatest 183.64 pW at 001010.
+At address 0, with the stored value 100000, the Liberty states of the rangecmp6 instances add up to 115.03 pW, 4.34 pW in our 12 and 110.68 pW in the kit's 27. Among the 64 addresses, address 0 ranks 11 by the total and 1 by our part alone (1 = least). The least total is 104.26 pW at address 100000 and the greatest 132.26 pW at 000111.
 
-One ngspice operating point of the netlist at address 0 (tt) gives every instance supplies of its own. Each of our instances must read its Liberty state to within 0.95 to 1.05, and ours read 1.0000 to 1.0000. The kit's instances are not judged. Its gates and buffers read 0.55 to 2.04 times the kit's Liberty, and its 10 ties draw at most 0 pW against 3.24 pW each in the kit's Liberty. The DEF also places 23 sky130_fd_sc_hd__fill_1, 33 sky130_fd_sc_hd__fill_2, 41 sky130_fd_sc_hd__fill_4, 122 sky130_fd_sc_hd__fill_8, 27 sky130_fd_sc_hd__tapvpwrvgnd_1, which the netlist leaves out. Their SPICE netlists hold no device that can carry a current between the rails, so they are left out here too.
+One ngspice operating point of the netlist at address 0 (tt) gives every instance supplies of its own. Each of our instances must read its Liberty state to within 0.95 to 1.05, and ours read 1.0000 to 1.0000. The kit's instances are not judged. Its gates and buffers read 0.55 to 2.73 times the kit's Liberty, and its 10 ties draw at most 0 pW against 3.24 pW each in the kit's Liberty. The DEF also places 29 sky130_fd_sc_hd__fill_1, 38 sky130_fd_sc_hd__fill_2, 40 sky130_fd_sc_hd__fill_4, 114 sky130_fd_sc_hd__fill_8, 27 sky130_fd_sc_hd__tapvpwrvgnd_1, which the netlist leaves out. Their SPICE netlists hold no device that can carry a current between the rails, so they are left out here too.
 
 | Instance | Cell | State | Liberty (pW) | Operating point (pW) | Ratio |
 |---|---|---|---|---|---|
 | par01 | sa_xnor2_1 | A=0 B=0 | 0.3276 | 0.3276 | 1.0000 |
-| par0123 | sa_xor2_1 | A=1 B=1 | 2.9312 | 2.9312 | 1.0000 |
+| par0123 | sa_xor2_1 | A=1 B=1 | 0.1302 | 0.1302 | 1.0000 |
 | par23 | sa_xnor2_1 | A=0 B=0 | 0.3276 | 0.3276 | 1.0000 |
-| par45 | sa_xor2_1 | A=0 B=0 | 2.8269 | 2.8269 | 1.0000 |
-| par_out | sa_xor2_1 | A=0 B=0 | 2.8269 | 2.8269 | 1.0000 |
-| slice[0].cmp | sa_cmpgt_1 | EQ_in=0 GT_in=0 A=0 B=0 | 8.3729 | 8.3729 | 1.0000 |
-| slice[1].cmp | sa_cmpgt_1 | EQ_in=0 GT_in=0 A=0 B=0 | 8.3729 | 8.3729 | 1.0000 |
-| slice[2].cmp | sa_cmpgt_1 | EQ_in=0 GT_in=0 A=0 B=0 | 8.3729 | 8.3729 | 1.0000 |
-| slice[3].cmp | sa_cmpgt_1 | EQ_in=0 GT_in=0 A=0 B=0 | 8.3729 | 8.3729 | 1.0000 |
-| slice[4].cmp | sa_cmpgt_1 | EQ_in=0 GT_in=0 A=0 B=0 | 8.3729 | 8.3728 | 1.0000 |
-| slice[5].cmp | sa_cmpgt_1 | EQ_in=1 GT_in=0 A=0 B=1 | 10.5994 | 10.5994 | 1.0000 |
-| top_group | sa_eq2_1 | A1=0 A0=0 B1=1 B0=0 | 5.6543 | 5.6543 | 1.0000 |
+| par45 | sa_xor2_1 | A=0 B=0 | 0.1184 | 0.1184 | 1.0000 |
+| par_out | sa_xor2_1 | A=0 B=0 | 0.1184 | 0.1184 | 1.0000 |
+| slice[0].cmp | sa_cmpgt_1 | EQ_in=0 GT_in=0 A=0 B=0 | 0.4879 | 0.4879 | 1.0000 |
+| slice[1].cmp | sa_cmpgt_1 | EQ_in=0 GT_in=0 A=0 B=0 | 0.4879 | 0.4879 | 1.0000 |
+| slice[2].cmp | sa_cmpgt_1 | EQ_in=0 GT_in=0 A=0 B=0 | 0.4879 | 0.4879 | 1.0000 |
+| slice[3].cmp | sa_cmpgt_1 | EQ_in=0 GT_in=0 A=0 B=0 | 0.4879 | 0.4879 | 1.0000 |
+| slice[4].cmp | sa_cmpgt_1 | EQ_in=0 GT_in=0 A=0 B=0 | 0.4879 | 0.4879 | 1.0000 |
+| slice[5].cmp | sa_cmpgt_1 | EQ_in=1 GT_in=0 A=0 B=1 | 0.5904 | 0.5904 | 1.0000 |
+| top_group | sa_eq2_1 | A1=0 A0=0 B1=1 B0=0 | 0.2920 | 0.2920 | 1.0000 |
 | _2_ | sky130_fd_sc_hd__or2_1 | A=0 B=0 | 5.2491 | 2.8791 | 0.5485 (not judged) |
-| input11 | sky130_fd_sc_hd__clkdlybuf4s50_1 | A=0 | 3.3888 | 3.7953 | 1.1200 (not judged) |
-| input12 | sky130_fd_sc_hd__clkdlybuf4s50_1 | A=0 | 3.3888 | 3.7953 | 1.1200 (not judged) |
-| input13 | sky130_fd_sc_hd__clkdlybuf4s50_1 | A=0 | 3.3888 | 3.7953 | 1.1200 (not judged) |
-| input14 | sky130_fd_sc_hd__clkdlybuf4s50_1 | A=0 | 3.3888 | 3.7953 | 1.1200 (not judged) |
-| input15 | sky130_fd_sc_hd__dlygate4sd2_1 | A=0 | 8.2558 | 6.0904 | 0.7377 (not judged) |
-| input16 | sky130_fd_sc_hd__buf_2 | A=0 | 5.6021 | 5.5312 | 0.9874 (not judged) |
-| output17 | sky130_fd_sc_hd__dlygate4sd2_1 | A=0 | 8.2558 | 6.0904 | 0.7377 (not judged) |
-| output18 | sky130_fd_sc_hd__dlygate4sd2_1 | A=0 | 8.2558 | 6.0904 | 0.7377 (not judged) |
+| input11 | sky130_fd_sc_hd__clkdlybuf4s25_1 | A=0 | 2.7172 | 3.3086 | 1.2176 (not judged) |
+| input12 | sky130_fd_sc_hd__clkdlybuf4s25_1 | A=0 | 2.7172 | 3.3086 | 1.2176 (not judged) |
+| input13 | sky130_fd_sc_hd__clkdlybuf4s25_1 | A=0 | 2.7172 | 3.3086 | 1.2176 (not judged) |
+| input14 | sky130_fd_sc_hd__clkdlybuf4s25_1 | A=0 | 2.7172 | 3.3086 | 1.2176 (not judged) |
+| input15 | sky130_fd_sc_hd__clkbuf_2 | A=0 | 4.6480 | 5.5312 | 1.1900 (not judged) |
+| input16 | sky130_fd_sc_hd__buf_6 | A=0 | 6.1571 | 16.8168 | 2.7313 (not judged) |
+| output17 | sky130_fd_sc_hd__buf_6 | A=0 | 6.1571 | 16.8168 | 2.7313 (not judged) |
+| output18 | sky130_fd_sc_hd__buf_6 | A=0 | 6.1571 | 16.8168 | 2.7313 (not judged) |
 | output19 | sky130_fd_sc_hd__buf_2 | A=0 | 5.6021 | 5.5312 | 0.9874 (not judged) |
-| output20 | sky130_fd_sc_hd__clkdlybuf4s50_1 | A=0 | 3.3888 | 3.7953 | 1.1200 (not judged) |
-| output21 | sky130_fd_sc_hd__clkdlybuf4s50_1 | A=0 | 3.3888 | 3.7953 | 1.1200 (not judged) |
-| place25 | sky130_fd_sc_hd__buf_4 | A=0 | 5.4587 | 11.1362 | 2.0401 (not judged) |
-| place26 | sky130_fd_sc_hd__buf_4 | A=0 | 5.4587 | 11.1362 | 2.0401 (not judged) |
-| place27 | sky130_fd_sc_hd__buf_4 | A=0 | 5.4587 | 11.1362 | 2.0401 (not judged) |
+| output20 | sky130_fd_sc_hd__clkdlybuf4s25_1 | A=0 | 2.7172 | 3.3086 | 1.2176 (not judged) |
+| output21 | sky130_fd_sc_hd__clkdlybuf4s25_1 | A=0 | 2.7172 | 3.3086 | 1.2176 (not judged) |
+| place27 | sky130_fd_sc_hd__buf_2 | A=0 | 5.6021 | 5.5312 | 0.9874 (not judged) |
+| place28 | sky130_fd_sc_hd__buf_2 | A=0 | 5.6021 | 5.5312 | 0.9874 (not judged) |
+| place29 | sky130_fd_sc_hd__buf_2 | A=0 | 5.6021 | 5.5312 | 0.9874 (not judged) |
+| place30 | sky130_fd_sc_hd__buf_2 | A=0 | 5.6021 | 5.5312 | 0.9874 (not judged) |
+| place31 | sky130_fd_sc_hd__buf_2 | A=0 | 5.6021 | 5.5312 | 0.9874 (not judged) |
 | slice[0].cmp_1 | sky130_fd_sc_hd__conb_1 | - | 3.2400 | 0 | 0.0000 (not judged) |
 | slice[1].cmp_2 | sky130_fd_sc_hd__conb_1 | - | 3.2400 | 0 | 0.0000 (not judged) |
 | slice[2].cmp_3 | sky130_fd_sc_hd__conb_1 | - | 3.2400 | 0 | 0.0000 (not judged) |
