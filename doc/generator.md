@@ -324,7 +324,7 @@ leftmost contact, which sat on the far one of two twin fingers, while the bench 
 the island that the two nets share with the rail finger. The report now times such a node from a
 finger that joins it to a rail. Twin fingers that the extraction cannot tell apart are paired by
 resistance for the resistance figure, as they are paired by delay for the moments. On the sleep
-designs the figures are then:
+designs the signoff run of 5dd1398 gives:
 
 | Cell | Ratio | Resistance ratio | Capacitance ratio | Small error |
 |---|---|---|---|---|
@@ -333,7 +333,7 @@ designs the figures are then:
 | sa_eq2_1 | 1.779 (peq) | 0.77 (x1) | 0.892 | 0.018 ps |
 | sa_cmpgt_1 | 0.377 (GT_out) | 0.82 (pin GT_out) | 0.856 | 0.0047 ps |
 
-The same one-off computation on Magic's own nodes as above, run on this build, reads 0.78 on pnor
+The same one-off computation on Magic's own nodes as above, on the build of 6c71ce5, reads 0.78 on pnor
 of sa_xor2_1 (all of its 189 aF sits behind the 1548 ohm in signoff's netlist, half of it at the
 driving terminal in Magic's) and 0.87 on peq of sa_eq2_1. Every input and inner net is then within
 the band, and the outputs are not: X of sa_xor2_1 reads 0.61, X of sa_eq2_1 0.68 and GT_out of
