@@ -5,12 +5,11 @@
 * their gate at VPWR and a drain at ground: MPgto at GT_out always, MPeqe at EQ_out when EQ_in = 0,
 * MPaoic at x when B = 0, MPnorb at inor when B = 1 and MPinv at eqb when EQ_in = 1. That current
 * falls from 1.5 pA at 0.15 um to 0.033 pA at 0.25 um for a 1.0 um finger and is several times
-* larger per um in narrower pfets (make lengths), so MPaoic, MPnorb and MPinv are drawn at 0.25 um
-* with 1.0 um fingers, two where the stage must keep its pace. MPgto and MPeqe drive the GT and EQ
-* chains of a comparator, where two 0.25 um fingers put 2.8 fF on gtb and eqb and cost the routed
-* rangecmp6 0.3 ns of its 3.5 ns clock, so they are one 1.0 um finger at 0.20 um, which leaks
-* 0.15 pA. The nfets of the EQ_out NOR2, both off with EQ_out at VPWR when EQ_in = 1 and B = 0, are
-* 0.42 um at 0.18 um, the least-leaking bin. The study's figures are in doc/leakage.md.
+* larger per um in narrower pfets (make lengths), so each of them is drawn at 0.25 um with 1.0 um
+* fingers, two where the stage must keep its pace. The nfets of the EQ_out NOR2, both off with
+* EQ_out at VPWR when EQ_in = 1 and B = 0, are 0.42 um at 0.18 um, the least-leaking bin. At tt this
+* takes the worst sleep state from 10.6 to 0.59 pW (doc/leakage.md), with the worst arc of the
+* design before at tt (660 against 667 ps) and 4% over it at ss, and 23 sites against 19.
 * Widths are the sizer's, except where a device line gives its reason.
 .SUBCKT sa_cmpgt_1 EQ_in GT_in A B VGND VNB VPB VPWR EQ_out GT_out
 *.PININFO EQ_in:I GT_in:I A:I B:I VGND:I VNB:I VPB:I VPWR:I EQ_out:O GT_out:O
@@ -29,15 +28,15 @@ MPinv eqb EQ_in VPWR VPB pfet_01v8_hvt w=1.0 l=0.25 $ leakage: off with eqb at g
 MNeqx EQ_out x VGND VNB nfet_01v8 w=0.42 l=0.18 $ leakage: off with EQ_out at VPWR when EQ_in = 1 and B = 0 in sleep; 0.18 um is the least-leaking bin at 0.42 um
 MNeqe EQ_out eqb VGND VNB nfet_01v8 w=0.42 l=0.18 $ leakage: off with EQ_out at VPWR when EQ_in = 1 and B = 0 in sleep; 0.18 um is the least-leaking bin at 0.42 um
 MPeqx VPWR x peq VPB pfet_01v8_hvt w=1.0 l=0.15
-MPeqe peq eqb EQ_out VPB pfet_01v8_hvt w=1.0 l=0.2 $ leakage and delay: off with EQ_out at ground when EQ_in = 0 in sleep; one 1.0 um finger at 0.20 um leaks 0.15 pA against 0.066 pA for two at 0.25 um (make lengths), and puts 1.24 fF on eqb against 2.8 fF, which the chain of EQ_in to EQ_out arcs in the block pays six times
+MPeqe peq eqb EQ_out VPB pfet_01v8_hvt w=2.0 l=0.25 $ leakage: off with EQ_out at ground when EQ_in = 0 in sleep; 0.25 um, and two 1.0 um fingers to keep EQ_out rising
 MNgte gtb EQ_in ngt1 VNB nfet_01v8 w=0.42 l=0.15
 MNgta ngt1 A ngt2 VNB nfet_01v8 w=0.42 l=0.15
 MNgtx ngt2 x VGND VNB nfet_01v8 w=0.42 l=0.15
 MNgtg gtb GT_in VGND VNB nfet_01v8 w=0.42 l=0.15
-MPgte VPWR EQ_in pgt VPB pfet_01v8_hvt w=0.68 l=0.15 $ routing: kept at 0.68 um, its width before the study; with the sizer's 0.73 um the cell does not route (library:router_cmpgt_widths)
-MPgta VPWR A pgt VPB pfet_01v8_hvt w=0.68 l=0.15 $ routing: kept at 0.68 um, its width before the study; with the sizer's 0.73 um the cell does not route (library:router_cmpgt_widths)
-MPgtx VPWR x pgt VPB pfet_01v8_hvt w=0.68 l=0.15 $ routing: kept at 0.68 um, its width before the study; with the sizer's 0.73 um the cell does not route (library:router_cmpgt_widths)
-MPgtg pgt GT_in gtb VPB pfet_01v8_hvt w=0.68 l=0.15 $ routing: kept at 0.68 um, its width before the study; with the sizer's 0.73 um the cell does not route (library:router_cmpgt_widths)
+MPgte VPWR EQ_in pgt VPB pfet_01v8_hvt w=0.68 l=0.15 $ delay: kept at 0.68 um, its width before MPgto went to 0.25 um; the sizer's 0.83 um counts MPgto's larger gate and would add input capacitance on EQ_in, A and GT_in, and GT_out rising is the worst arc only at ss, so this is the next width to try
+MPgta VPWR A pgt VPB pfet_01v8_hvt w=0.68 l=0.15 $ delay: kept at 0.68 um, its width before MPgto went to 0.25 um; the sizer's 0.83 um counts MPgto's larger gate and would add input capacitance on EQ_in, A and GT_in, and GT_out rising is the worst arc only at ss, so this is the next width to try
+MPgtx VPWR x pgt VPB pfet_01v8_hvt w=0.68 l=0.15 $ delay: kept at 0.68 um, its width before MPgto went to 0.25 um; the sizer's 0.83 um counts MPgto's larger gate and would add input capacitance on EQ_in, A and GT_in, and GT_out rising is the worst arc only at ss, so this is the next width to try
+MPgtg pgt GT_in gtb VPB pfet_01v8_hvt w=0.68 l=0.15 $ delay: kept at 0.68 um, its width before MPgto went to 0.25 um; the sizer's 0.83 um counts MPgto's larger gate and would add input capacitance on EQ_in, A and GT_in, and GT_out rising is the worst arc only at ss, so this is the next width to try
 MNgto GT_out gtb VGND VNB nfet_01v8 w=0.65 l=0.15
-MPgto GT_out gtb VPWR VPB pfet_01v8_hvt w=1.0 l=0.2 $ leakage and delay: off with GT_out at ground in every sleep state; one 1.0 um finger at 0.20 um leaks 0.15 pA against 0.066 pA for two at 0.25 um (make lengths), and puts 1.24 fF on gtb against 2.8 fF, which the chain of GT_in to GT_out arcs in the block pays six times
+MPgto GT_out gtb VPWR VPB pfet_01v8_hvt w=2.0 l=0.25 $ leakage: off with GT_out at ground in every sleep state; 0.25 um, and two 1.0 um fingers to keep GT_out rising
 .ENDS sa_cmpgt_1

@@ -1,5 +1,5 @@
-* sa_cmpgt_gt73_1: sa_cmpgt_1 as designed for sleep, with the sizer's 0.73 um for MPgte, MPgta,
-* MPgtx and MPgtg. The router stops on it with "nets ... still clash after 4 rounds" after about
+* sa_cmpgt_gt73_1: the leakage study's candidate sa_cmpgt_g20_1 with the sizer's 0.73 um for
+* MPgte, MPgta, MPgtx and MPgtg. The router stops on it with "nets ... still clash after 4 rounds" after about
 * 3 minutes on one core (signoff/pending, library:router_cmpgt_widths).
 .SUBCKT sa_cmpgt_gt73_1 EQ_in GT_in A B VGND VNB VPB VPWR EQ_out GT_out
 *.PININFO EQ_in:I GT_in:I A:I B:I VGND:I VNB:I VPB:I VPWR:I EQ_out:O GT_out:O

@@ -103,6 +103,14 @@ in 0.31 to 0.34 ns, against 0.23 to 0.25 ns before. In sleep GT_out sits at 0 wi
 so MPgto is drawn at 0.25 um in two 1.0 um fingers to cut its drain-to-well leakage, and its
 gate now puts 2.8 fF on gtb, against 1.0 fF before.
 
+A trial with MPgto and MPeqe (the EQ chain's pull-up, off in sleep when EQ_in is 0) in one
+1.0 um finger at 0.20 um, the study's candidate sa_cmpgt_g20_1 built as the cell at commit
+00eed0b, puts 1.24 fF on gtb and eqb and leaks 0.15 pA in each pfet instead of 0.066 pA. The
+block then missed its clock by only 0.03 ns, with 0.25 to 0.27 ns a slice. But the cell's worst
+sleep state at tt rose from 0.59 to 0.92 pW, and its worst arc at the study's load, where the
+weaker pull-ups drive 18 fF, from 1.17 to 1.22 times its kit composition's (doc/leakage.md), so
+the cell keeps the two 0.25 um fingers.
+
 The flow's platform GDS holds older copies of three kit cells, clkdlybuf4s15_1,
 clkdlybuf4s18_1 and buf_16, in which a poly contact overlaps its poly by less than the 0.08 um
 of licon.8a. Read alone in Magic (sky130A rc file, drc(full)) each of them fails that rule,
