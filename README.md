@@ -26,7 +26,7 @@ OpenROAD-flow-scripts into build/block, doc/block.md), `make block-sim` (its Ica
 over all 64 addresses on the RTL and the routed netlist; `make block-sim-rtl` for the RTL
 alone), `make block-sleep` (the block's sleep states, its Liberty leakage at each address and one ngspice
 operating point at address 0 into build/reports; `make sleep-states-check` holds the states against
-a table), `make leakage-study` (every input state of every cell at tt and ss beside the kit's cells and the kit compositions, the worst arcs, the candidates of study/candidates.toml and the block in sleep, into doc/leakage.md; 811 s with five workers in the run of 5dd1398, while a signoff run shared the machine, which doc/leakage.md also gives), `make pin-access` (OpenROAD's pin access on each cell in its four orientations;
+a table), `make leakage-study` (every input state of every cell at tt and ss beside the kit's cells and the kit compositions, the worst arcs, the candidates of study/candidates.toml and the block in sleep, into doc/leakage.md; 800 s with seven workers in the run of 83e0e0b, which doc/leakage.md also gives), `make pin-access` (OpenROAD's pin access on each cell in its four orientations;
 `PIN_ACCESS_PHASES=17` also at every phase of the met1 tracks, 15 to 18 minutes of one core),
 `make cells` (GDS and LEF only), `make extract`, `make liberty` (characterisation
 and Liberty only), `make views` (copies the built LEF, Liberty and Verilog over the committed

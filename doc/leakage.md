@@ -8,7 +8,7 @@ Leakage is taken from an operating point of each input state, as the characteris
 
 The kit compositions come from Yosys and ABC, mapping the function in the first line of our CDL onto the kit's tt Liberty, without the probe and lpflow cells that the flow's sky130hd platform keeps from synthesis. Each composition is simulated as one netlist of the kit's extracted cells, so a state's figure is the sum of its instances, each in the state that the inputs put it in.
 
-The study took 811 s with at most 5 ngspice or extraction processes at a time. From the run of 5dd1398, a clean tree.
+The study took 800 s with at most 7 ngspice or extraction processes at a time. From the run of 83e0e0b, a clean tree.
 
 ## Corners
 
@@ -17,7 +17,7 @@ The study took 811 s with at most 5 ngspice or extraction processes at a time. F
 | tt | tt | 1.8 | 25 |
 | ss | ss | 1.6 | 100 |
 
-From the run of 5dd1398, a clean tree.
+From the run of 83e0e0b, a clean tree.
 
 ## Kit compositions
 
@@ -26,7 +26,7 @@ From the run of 5dd1398, a clean tree.
 | sa_eq2_1 | kit_sa_eq2_1 | 2 sky130_fd_sc_hd__xor2_1, 1 sky130_fd_sc_hd__nor2_1 | none |
 | sa_cmpgt_1 | kit_sa_cmpgt_1 | 1 sky130_fd_sc_hd__clkinv_1, 2 sky130_fd_sc_hd__nand2b_1, 1 sky130_fd_sc_hd__o21bai_1, 1 sky130_fd_sc_hd__and3_1 | none |
 
-The mapped netlists are written to build/study/compose/ on every run. From the run of 5dd1398, a clean tree.
+The mapped netlists are written to build/study/compose/ on every run. From the run of 83e0e0b, a clean tree.
 
 ## Leakage by state
 
@@ -41,7 +41,7 @@ Each table lists the states in our cell's input order, with the sleep states mar
 | 10 |  | 0.4195 | 0.549 | 22.18 | 17.32 |
 | 11 | sleep | 0.1302 | 2.931 | 11.3 | 11.18 |
 
-From the run of 5dd1398, a clean tree.
+From the run of 83e0e0b, a clean tree.
 
 ### sa_xnor2_1 beside sky130_fd_sc_hd__xnor2_1
 
@@ -52,7 +52,7 @@ From the run of 5dd1398, a clean tree.
 | 10 |  | 2.893 | 3.05 | 6.508 | 10.18 |
 | 11 |  | 5.63 | 5.628 | 14.2 | 9.913 |
 
-From the run of 5dd1398, a clean tree.
+From the run of 83e0e0b, a clean tree.
 
 ### sa_eq2_1 beside kit_sa_eq2_1 (kit composition)
 
@@ -75,7 +75,7 @@ From the run of 5dd1398, a clean tree.
 | 1110 |  | 0.4515 | 3.613 | 26.1 | 32.56 |
 | 1111 |  | 0.2481 | 6.277 | 23.92 | 32.8 |
 
-From the run of 5dd1398, a clean tree.
+From the run of 83e0e0b, a clean tree.
 
 ### sa_cmpgt_1 beside kit_sa_cmpgt_1 (kit composition)
 
@@ -98,7 +98,7 @@ From the run of 5dd1398, a clean tree.
 | 1110 |  | 3.164 | 21.71 | 34 | 27.6 |
 | 1111 |  | 3.036 | 30.47 | 21.48 | 43.66 |
 
-From the run of 5dd1398, a clean tree.
+From the run of 83e0e0b, a clean tree.
 
 ### sky130_fd_sc_hd__xor3_1
 
@@ -115,7 +115,7 @@ No cell of ours has this function yet, so the kit cell is listed alone for the t
 | 110 | 16.74 | 51.25 |
 | 111 | 16.76 | 54.21 |
 
-From the run of 5dd1398, a clean tree.
+From the run of 83e0e0b, a clean tree.
 
 ## Worst sleep state, least state and mean
 
@@ -132,7 +132,7 @@ The worst sleep state is the sleep state that leaks most, and the kit's is taken
 | sa_cmpgt_1 | tt | 0.5917 (0001) | 23.6 (1000) | 0.4151 (1000) | 7.54 (0100) | 1.855 | 19.24 |
 | sa_cmpgt_1 | ss | 22.64 (1001) | 37.78 (1000) | 10.2 (0000) | 22.74 (0001) | 21.23 | 31.91 |
 
-From the run of 5dd1398, a clean tree.
+From the run of 83e0e0b, a clean tree.
 
 The kit cell alone has no sleep state of ours, so its largest state stands in.
 
@@ -141,7 +141,7 @@ The kit cell alone has no sleep state of ours, so its largest state stands in.
 | sky130_fd_sc_hd__xor3_1 | tt | 19.27 (011) | 11.91 (100) | 15.59 |
 | sky130_fd_sc_hd__xor3_1 | ss | 60.91 (001) | 51.25 (110) | 56.03 |
 
-From the run of 5dd1398, a clean tree.
+From the run of 83e0e0b, a clean tree.
 
 ## Worst arc
 
@@ -155,7 +155,7 @@ Each pair is timed at one input slew and load, taken from the kit's tt Liberty f
 | sa_cmpgt_1 | sky130_fd_sc_hd__xnor2_1 | 122.5 | 204.1 | 18.25 |
 | sky130_fd_sc_hd__xor3_1 | sky130_fd_sc_hd__xor3_1 | 122.5 | 204.1 | 21.12 |
 
-From the run of 5dd1398, a clean tree.
+From the run of 83e0e0b, a clean tree.
 
 | Cell | Corner | Ours, C (ps) | Ours, rc (ps) | Kit, C (ps) | Kit Liberty (ps) | Ratio, C | Ratio, rc over kit C |
 |---|---|---|---|---|---|---|---|
@@ -172,7 +172,7 @@ From the run of 5dd1398, a clean tree.
 
 The kit Liberty column is the largest cell_rise or cell_fall of the kit cell's own Liberty at the same corner and point, interpolated linearly in load and slew, as a check on the simulation of the kit's netlist. The ratios are ours over the kit's simulated figure.
 
-From the run of 5dd1398, a clean tree.
+From the run of 83e0e0b, a clean tree.
 
 | Cell | Corner | Worst arc, ours C | Worst arc, ours rc | Worst arc, kit |
 |---|---|---|---|---|
@@ -187,7 +187,7 @@ From the run of 5dd1398, a clean tree.
 | sky130_fd_sc_hd__xor3_1 | tt |  |  | A fall (B=0 C=1) to X rise |
 | sky130_fd_sc_hd__xor3_1 | ss |  |  | A rise (B=0 C=1) to X fall |
 
-From the run of 5dd1398, a clean tree.
+From the run of 83e0e0b, a clean tree.
 
 ## Candidates
 
@@ -203,6 +203,7 @@ The candidates for each cell are listed in study/candidates.toml. Each one is bu
 | sa_eq2_1 | sa_eq2_before_1 | study/candidates/sa_eq2_before_1.cdl | before the study: every device at 0.15 um |
 | sa_eq2_1 | sa_eq2_l25_1 | study/candidates/sa_eq2_l25_1.cdl | every pfet off over a grounded node in sleep at 0.25 um and 1.0 um, the off nfets at 0.18 um, no widening |
 | sa_cmpgt_1 | sa_cmpgt_before_1 | study/candidates/sa_cmpgt_before_1.cdl | before the study: every device at 0.15 um |
+| sa_cmpgt_1 | sa_cmpgt_g20_1 | study/candidates/sa_cmpgt_g20_1.cdl | as the library's cell, with MPgto and MPeqe in one 1.0 um finger at 0.20 um, for the block's GT and EQ chains |
 
 | Cell | Design | Corner | Worst sleep (pW) | Least (pW) | Mean (pW) | Worst arc, C (ps) | Worst arc, rc (ps) |
 |---|---|---|---|---|---|---|---|
@@ -228,10 +229,12 @@ The candidates for each cell are listed in study/candidates.toml. Each one is bu
 | sa_eq2_1 | sa_eq2_l25_1 | ss | 23.86 (0000) | 13.14 (0001) | 21.04 | 1407.7 | 1484.7 |
 | sa_cmpgt_1 | sa_cmpgt_1 (the library's) | tt | 0.5917 (0001) | 0.4151 (1000) | 1.855 | 660.4 | 735.3 |
 | sa_cmpgt_1 | sa_cmpgt_before_1 | tt | 10.6 (1001) | 5.003 (1010) | 8.804 | 666.5 | 715.8 |
+| sa_cmpgt_1 | sa_cmpgt_g20_1 | tt | 0.9189 (0001) | 0.5772 (1000) | 2.012 | 688.8 | 749.6 |
 | sa_cmpgt_1 | sa_cmpgt_1 (the library's) | ss | 22.64 (1001) | 10.2 (0000) | 21.23 | 1070.2 | 1139.5 |
 | sa_cmpgt_1 | sa_cmpgt_before_1 | ss | 26.8 (1000) | 17.94 (0000) | 24.11 | 1029.6 | 1086.5 |
+| sa_cmpgt_1 | sa_cmpgt_g20_1 | ss | 21.15 (1001) | 11.72 (0000) | 21.2 | 1084.4 | 1152.1 |
 
-From the run of 5dd1398, a clean tree.
+From the run of 83e0e0b, a clean tree.
 
 ## The block in sleep
 
