@@ -6,7 +6,6 @@ import argparse
 import itertools
 import json
 import math
-import os
 import re
 import shutil
 import subprocess

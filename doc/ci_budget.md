@@ -90,6 +90,12 @@ of commit 519143a takes 0.3 s (sa_xor2_1) to 2.1 s (sa_cmpgt_1) of a cell's buil
 `make gate-capacitance` 8.7 s (one ngspice run, mostly the model library's load), and the elmore
 bench 4.9 s for the four central cells on one core.
 
+## With the sleep designs
+
+The CI run of commit c6387e5 (`.ci/run` on a fresh clone with an empty HOME, on two cores), the
+first with the sleep designs of the leakage study, took 1572 s in all. Of that, pytest took 222 s for 1389 tests and four expected failures, and in
+the signoff run arcs took 110 s and the four faults 95 s.
+
 ## Build time of each cell on one core
 
 `make bench-cells` builds each listed cell alone with `taskset` on one core. On the code of
@@ -101,6 +107,19 @@ commit c15b5d9, on core 5 while other work used other cores:
 | sa_xnor2_1 | 7 | 5 | 10.4 |
 | sa_eq2_1 | 17 | 5 | 7.1 |
 | sa_cmpgt_1 | 19 | 7 | 31.3 |
+
+On commit c6387e5, with the sleep designs of the leakage study, on core 5 while a CI run used
+cores 0 and 1:
+
+| Cell | Sites | Placements tried | Build (s) |
+|---|---|---|---|
+| sa_xor2_1 | 12 | 3 | 10.3 |
+| sa_xnor2_1 | 7 | 5 | 16.4 |
+| sa_eq2_1 | 22 | 5 | 17.9 |
+| sa_cmpgt_1 | 23 | 3 | 17.9 |
+
+sa_xnor2_1 is the same cell in both runs, so part of the change from the first run is the load
+of the machine, not the design.
 
 For sa_eq2_1 and sa_cmpgt_1 the placements tried are summed over their blocks. sa_xor2_1 and
 sa_eq2_1 meet the 10 s share, sa_xnor2_1 misses it by 0.4 s and sa_cmpgt_1 takes three times
