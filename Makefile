@@ -59,8 +59,9 @@ build/reports/lengths.csv: sameheightsynth/lengths.py sameheightsynth/strength.p
 extract: $(CELLS:%=build/extracted/%.spice)
 
 # signoff extract rewrites every netlist that it is given, and a rewritten netlist sends the cell
-# back through characterisation and the block, so a cell is extracted only when its GDS is newer
-build/extracted/%.spice: build/gds/%.gds
+# back through characterisation and the block, so a cell is extracted only when its GDS or the
+# sign-off set-up that holds the extraction's settings is newer
+build/extracted/%.spice: build/gds/%.gds signoff/cells.toml
 	$(SIGNOFF) extract signoff/cells.toml $*
 
 # Liberty at each corner: one ngspice process per cell, corner and output (make -j shares the

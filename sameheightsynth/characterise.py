@@ -281,7 +281,7 @@ class Spice:
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT, bufsize=1)
         self.count = 0
-        self.send(["set num_threads=1", "set nomoremode", "set ng_nomodcheck", "set wr_singlescale", "set wr_vecnames",
+        self.send(["set num_threads=1", "set nomoremode", "set wr_singlescale", "set wr_vecnames",
                    f"source {deck_name}"])
 
     def send(self, commands):

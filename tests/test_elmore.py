@@ -107,7 +107,6 @@ def test_two_segment_net_catches_twice_the_resistance_or_capacitance(parasitics)
     assert doubled_c / sink.elmore == pytest.approx(2.0, rel=1e-6)
 
 
-
 # A pfet stack node n, drawn left to right as in sa_xor2_1: an island with a contact, the twin
 # fingers MPc.1 and MPc.0 (0.25 um, X beyond them), a second island with a contact, and MPr.0
 # (0.15 um) from n to VPWR. One straight li1 wire joins the two contacts.
@@ -141,6 +140,7 @@ def test_stack_node_is_timed_from_its_rail_finger(parasitics, mirrored):
     assert ohms["MPc.0:d"] == pytest.approx(shared, rel=1e-9, abs=0)
     # its twin is across both contacts and 1060 nm of li1, contact middle to contact middle
     assert ohms["MPc.1:d"] == pytest.approx(shared + 2 * 585.0 + 12.8 * 1060 / 170, rel=1e-9, abs=0)
+
 
 def test_swapped_source_and_sink_differs():
     network = elmore.Network()
